@@ -1,0 +1,41 @@
+.subckt wairx_dcoc VDD VSS SENP SENN INJP INJN FAST VBN VBP BIAS_ON BIAS_OFF
+
+* SENSE ISOLATION
+XRISP SENP SGP VSS rppd w=0.5u l=5u ; 2.7 kohm keeps the sense gates off gain4's 7 GHz node
+XRISN SENN SGN VSS rppd w=0.5u l=5u ; matched to XRISP
+
+* SENSE STAGE
+* PMOS sources from VBP carry most of each side's 50 uA, so the resistors that
+* set the output common mode can be 30 kohm and the stage gain about 9.
+XSHEAD SVDD BIAS_OFF VDD VDD sg13_lv_pmos w=4u l=0.26u ; 0.2 nA off, 5 mV drop at 40 uA
+XRSP SVDD SOP VSS rppd w=0.5u l=57u ; 30 kohm, 0.35 V drop at 12 uA
+XRSN SVDD SON VSS rppd w=0.5u l=57u ; matched to XRSP
+XSLP SOP VBP VDD VDD sg13_lv_pmos w=11u l=0.5u ng=2 ; about 38 uA from VBP, long for output resistance
+XSLN SON VBP VDD VDD sg13_lv_pmos w=11u l=0.5u ng=2 ; matched to XSLP
+XSENP SON SGP STAIL VSS sg13_lv_nmos w=16u l=0.6u ng=4 ; weak inversion, area for 1.4 mV offset sigma, 250 fF with the 2.7 kohm gives 240 MHz
+XSENN SOP SGN STAIL VSS sg13_lv_nmos w=16u l=0.6u ng=4 ; matched to XSENP
+XSTAIL STAIL VBN VSS VSS sg13_lv_nmos w=4u l=0.26u ; 100 uA from VBN
+
+* FILTER
+* The sense stage's output resistance is part of the pole's resistance, so FAST
+* shorts the whole series resistor and the fast pole is set by that stage alone.
+XRFP SOP FP VSS rppd w=0.5u l=343u ; 210 kohm, 14 times the fast-mode resistance
+XRFN SON FN VSS rppd w=0.5u l=343u ; matched to XRFP
+XCF FP FN cap_cmim w=58u l=58u ; 5 pF differential, 84 kHz slow pole at tt
+XFSWNP SOP FAST FP VSS sg13_lv_nmos w=4u l=0.13u ; transmission gate across XRFP
+XFSWPP SOP FASTB FP VDD sg13_lv_pmos w=10u l=0.13u ng=2 ; carries the switch at ss_cold
+XFSWNN SON FAST FN VSS sg13_lv_nmos w=4u l=0.13u ; matched to XFSWNP
+XFSWPN SON FASTB FN VDD sg13_lv_pmos w=10u l=0.13u ng=2 ; matched to XFSWPP
+XFINVP FASTB FAST VDD VDD sg13_lv_pmos w=1u l=0.13u ; small inverter
+XFINVN FASTB FAST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; small inverter
+
+* FEEDBACK PAIR
+* PMOS sources from VBP carry the pair's standing current, so gain1's loads
+* carry only gain1's own tail and keep its gain.
+XFBP INJP FP FTAIL VSS sg13_lv_nmos w=20u l=0.13u ng=4 ; 15 uA/um for gm/ID, 23 fF on gain1's output
+XFBN INJN FN FTAIL VSS sg13_lv_nmos w=20u l=0.13u ng=4 ; matched to XFBP
+XFTAIL FTAIL VBN VSS VSS sg13_lv_nmos w=26u l=0.26u ng=6 ; 0.6 mA from VBN, +-68 mV range at gain1's input
+XFSRCP INJP VBP VDD VDD sg13_lv_pmos w=48u l=0.26u ng=12 ; 0.3 mA, half the tail
+XFSRCN INJN VBP VDD VDD sg13_lv_pmos w=48u l=0.26u ng=12 ; matched to XFSRCP
+
+.ends wairx_dcoc
