@@ -15,7 +15,32 @@ The detector and its dummy are one cell, so the dummy that sets the amplifier's 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/wairx.toml` on the schematic netlists of this commit (no block is drawn yet), the run that CI repeats. The model has not been built, so no figure comes from it. The worst corner is named where a row holds at every corner.
+
+| Row | Limit | tt | Worst (corner) | Bench | Status |
+|---|---|---|---|---|---|
+| Bit errors after wake, tt (function_tt) | 0 | 0 | | chain | met |
+| Bit errors after wake (function) | 0 | 0 | 0 (every corner) | chain | met |
+| Swing per pin, 5 Gb/s, -18 dBm | at least 400 mV | 41.9 mV | 21.6 mV (ff_hot) | chain | pending |
+| Enable to open eye | at most 100 ns | 108.7 ns | 127.5 ns (ss_hot) | chain | pending |
+| Active power | at most 48 mW | 31.9 mW | | chain | met |
+| Delivered input power (check of the bench) | -18 +- 0.25 dBm | -18.07 dBm | -18.09 dBm (ss_hot) | chain | held |
+| Bandwidth, detector output to buffer output | at least 3.0 GHz | 3.02 GHz | 2.73 GHz (ss_cold) | bandwidth | pending |
+| Output offset, 3 sigma of 60 samples | within +-20 mV | -17.1 mV | | offset | met |
+| Offset loop phase margin, fast pole | at least 60 deg | 89.1 deg | 86.6 deg (ff_cold) | loop | met |
+| Offset loop phase margin, slow pole | at least 60 deg | 91.8 deg | 90.8 deg (ff_cold) | loop | met |
+| Offset loop slow pole | at most 450 kHz | 83.9 kHz | 104.8 kHz (ff_cold) | loop | met |
+| Bias start-up after a supply ramp | at most 100 ns | 22.1 ns | 22.4 ns (ff_hot) | startup | met |
+| Power-down current, ff_hot | at most 5 uA | | 1.78 uA | powerdown | met |
+| Open eye at 10 Gb/s (stretch) | at least 0 mV | -18.1 mV | | chain | missed, gates nothing |
+| Sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | | seq | met |
+| Output SNR (model) | at least 17 dB | | | model | not built |
+| Model swing against transistors | within +-1 dB | | | model | not built |
+| Sequencer slack and routing | 0 or more | | | flow | not built |
+
+The pending rows, with their reasons, are in `signoff/pending`, which CI prints. The swing is short because the detector delivers a step of 12 to 30 mV at -18 dBm where the plan took 45 mV, so gain4 never limits; the wake and the 10 Gb/s eye follow from the same small, unlimited eye. The block design figures are in `doc/design_benches.md`, the failures met on the way in `doc/failures.md` and the review findings in `doc/design_review.rst`.
+
+The error budget (`make budget`, equation 3 of the reference paper with the LNA's 25 dB and the paper's sigma_int of 500 nV^2 and a2 of 1, as no .noise of this chain exists yet) gives an equivalent noise figure of 33.1 dB and a margin of -8.3 dB at -43 dBm into the LNA, that is -18 dBm at the balun. With the paper's a2 the detector's noise dominates; the chain's own a2 and sigma_int replace them once the chain's .noise runs.
 
 ## Interface
 
@@ -41,6 +66,8 @@ The project needs `signoff`, the sign-off command installed on the design machin
 make chain    # the whole receiver at tt: 5 Gb/s PRBS7 at -18 dBm, prints its figures
 make test     # Tcl tests of the measurements and the budget, sequencer testbench, d_cosim check
 ```
+
+CI runs `.ci/run`: it installs Tcl, make and patch, builds the sequencer, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints the pending list and its own wall time. The sign-off run behind the table took 21 minutes on 8 cores, most of it the six chain transients of about 210 ns of 50 GHz carrier each, run side by side.
 
 `make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner, `make design` runs the block design benches (figures in `doc/design_benches.md`), `make budget` prints the error budget, and `make signoff` runs the whole sign-off as CI does.
 
