@@ -25,7 +25,7 @@ RSN SN IN3N 117
 
 * CHAIN
 X3 VDD VSS IN3P IN3N O3P O3N VBN BIAS_OFF wairx_gain
-X4 VDD VSS O3P O3N BUFP BUFN VBN BIAS_OFF wairx_gain wpair=50u ngpair=13 wtail=174u ngtail=44 lload=2.6u wcross=3.2u
+X4 VDD VSS O3P O3N BUFP BUFN VBN BIAS_OFF wairx_gain wpair=50u ngpair=13 wtail=174u ngtail=44 lload=2.6u wcross=5u
 XB VSS BUFP BUFN OUTP OUTN VBN wairx_buf
 
 * TERMINATION
@@ -56,7 +56,7 @@ VTERMPD VTERMPD 0 {vterm}
 VBNPD VBNPD 0 0
 VON BIAS_ON_PD 0 {vdd}
 X3PD VDDPD3 VSS VDDPD3 VDDPD3 P3P P3N VBNPD BIAS_ON_PD wairx_gain
-X4PD VDDPD4 VSS P3P P3N P4P P4N VBNPD BIAS_ON_PD wairx_gain wpair=50u ngpair=13 wtail=174u ngtail=44 lload=2.6u wcross=3.2u
+X4PD VDDPD4 VSS P3P P3N P4P P4N VBNPD BIAS_ON_PD wairx_gain wpair=50u ngpair=13 wtail=174u ngtail=44 lload=2.6u wcross=5u
 XBPD VSS P4P P4N PDP PDN VBNPD wairx_buf
 RPP VTERMPD PDP 50
 RPN VTERMPD PDN 50

@@ -23,7 +23,7 @@ RSN SN IN2N 117
 * CHAIN
 X2 VDD2 VSS IN2P IN2N O2P O2N VBN BIAS_OFF wairx_gain
 X3 VDDL VSS O2P O2N O3P O3N VBN BIAS_OFF wairx_gain
-X4 VDDL VSS O3P O3N O4P O4N VBN BIAS_OFF wairx_gain wpair=50u ngpair=13 wtail=174u ngtail=44 lload=2.6u wcross=3.2u
+X4 VDDL VSS O3P O3N O4P O4N VBN BIAS_OFF wairx_gain wpair=50u ngpair=13 wtail=174u ngtail=44 lload=2.6u wcross=5u
 
 * REPLICA TAIL
 * A copy of the tail held at a large Vds shows how far the real tail has left saturation.

@@ -39,8 +39,8 @@ A second reading of the plan added the cases C1 to C3.
        chain falls to 2.3 GHz.
      - high
      - Planned at 20 uA/um; built at 40 uA/um and 0.25 V for gain2 to
-       gain4 (about 10 GHz a stage at a gain of 1.6 to 1.8). The ss corners
-       are still short of 3 GHz.
+       gain4, with cross-coupled capacitors of about three times Cgd sized
+       on the whole chain.
      - Bandwidth row at every corner; ``design/stage.sp``.
    * - R4
      - The clock-gate latch draws 3.5 uA at 250 MHz in power-down, and

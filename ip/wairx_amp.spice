@@ -9,7 +9,7 @@ XG1 VDD VSS INP INN O1P O1N VBN BIAS_OFF wairx_gain wpair=45u ngpair=12 wtail=78
 XG2 VDD VSS O1P O1N O2P O2N VBN BIAS_OFF wairx_gain
 XG3 VDD VSS O2P O2N O3P O3N VBN BIAS_OFF wairx_gain
 XG4 VDD VSS O3P O3N O4P O4N VBN BIAS_OFF wairx_gain wpair=50u ngpair=13 wtail=174u ngtail=44
-+ lload=2.6u wcross=3.2u
++ lload=2.6u wcross=5u
 
 * OUTPUT BUFFER
 XBUF VSS O4P O4N OUTP OUTN VBN wairx_buf

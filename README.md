@@ -21,18 +21,18 @@ Every figure below comes from `signoff run signoff/wairx.toml` on the schematic 
 |---|---|---|---|---|---|
 | Bit errors after wake, tt (function_tt) | 0 | 0 | | chain | met |
 | Bit errors after wake (function) | 0 | 0 | 0 (every corner) | chain | met |
-| Swing per pin, 5 Gb/s, -18 dBm | at least 400 mV | 41.9 mV | 21.6 mV (ff_hot) | chain | pending |
-| Enable to open eye | at most 100 ns | 108.7 ns | 127.5 ns (ss_hot) | chain | pending |
+| Swing per pin, 5 Gb/s, -18 dBm | at least 400 mV | 43.0 mV | 22.0 mV (ff_hot) | chain | pending |
+| Enable to open eye | at most 100 ns | 108.3 ns | 127.5 ns (ss_hot) | chain | pending |
 | Active power | at most 48 mW | 31.9 mW | | chain | met |
 | Delivered input power (check of the bench) | -18 +- 0.25 dBm | -18.07 dBm | -18.09 dBm (ss_hot) | chain | held |
-| Bandwidth, detector output to buffer output | at least 3.0 GHz | 3.02 GHz | 2.73 GHz (ss_cold) | bandwidth | pending |
+| Bandwidth, detector output to buffer output | at least 3.0 GHz | 3.64 GHz | 3.37 GHz (ss_hot) | bandwidth | met |
 | Output offset, 3 sigma of 60 samples | within +-20 mV | -17.1 mV | | offset | met |
-| Offset loop phase margin, fast pole | at least 60 deg | 89.1 deg | 86.6 deg (ff_cold) | loop | met |
+| Offset loop phase margin, fast pole | at least 60 deg | 89.2 deg | 86.7 deg (ff_cold) | loop | met |
 | Offset loop phase margin, slow pole | at least 60 deg | 91.8 deg | 90.8 deg (ff_cold) | loop | met |
 | Offset loop slow pole | at most 450 kHz | 83.9 kHz | 104.8 kHz (ff_cold) | loop | met |
 | Bias start-up after a supply ramp | at most 100 ns | 22.1 ns | 22.4 ns (ff_hot) | startup | met |
 | Power-down current, ff_hot | at most 5 uA | | 1.78 uA | powerdown | met |
-| Open eye at 10 Gb/s (stretch) | at least 0 mV | -18.1 mV | | chain | missed, gates nothing |
+| Open eye at 10 Gb/s (stretch) | at least 0 mV | -12.3 mV | | chain | missed, gates nothing |
 | Sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | | seq | met |
 | Output SNR (model) | at least 17 dB | | | model | not built |
 | Model swing against transistors | within +-1 dB | | | model | not built |
@@ -67,7 +67,7 @@ make chain    # the whole receiver at tt: 5 Gb/s PRBS7 at -18 dBm, prints its fi
 make test     # Tcl tests of the measurements and the budget, sequencer testbench, d_cosim check
 ```
 
-CI runs `.ci/run`: it installs Tcl, make and patch, builds the sequencer, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints the pending list and its own wall time. The sign-off run behind the table took 21 minutes on 8 cores, most of it the six chain transients of about 210 ns of 50 GHz carrier each, run side by side.
+CI runs `.ci/run`: it installs Tcl, make and patch, builds the sequencer, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints the pending list and its own wall time. The sign-off run behind the table took 27 minutes on 8 cores, most of it the six chain transients of about 210 ns of 50 GHz carrier each, run side by side.
 
 `make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner, `make design` runs the block design benches (figures in `doc/design_benches.md`), `make budget` prints the error budget, and `make signoff` runs the whole sign-off as CI does.
 

@@ -21,12 +21,12 @@ Leakage with BIAS_ON low (`det_pd`) is below 1 nA at these corners; the ff_hot f
 
 ## Gain stage (`design/stage.sp`)
 
-gain2 with gain3 and gain4 behind it.
+gain2 with gain3 and gain4 behind it. The 45 fF cross-coupled capacitors cost a lone stage about 1.5 GHz here, while the four stages in the chain gain about 0.6 GHz from them (bandwidth row), because each stage's capacitors unload the stage ahead.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Budget |
 |---|---|---|---|---|---|
 | Gain | 1.77 | 1.67 | 1.91 | 1.81 | 1.7 |
-| -3 dB bandwidth (GHz) | 10.5 | 9.87 | 9.50 | 11.1 | 7.6 |
+| -3 dB bandwidth (GHz) | 9.06 | 8.07 | 8.16 | 9.80 | 7.6 |
 | Load drop (mV) | 247 | 239 | 230 | 243 | |
 | Tail drain (mV) | 329 | 207 | 167 | 454 | |
 | Tail current against a saturated copy | 0.88 | 0.79 | 0.76 | 0.94 | |

@@ -15,9 +15,9 @@ Each entry is a failure met while building the first transistor cut, with its ca
 ## Gain stages and buffer
 
 - **A 120 um PMOS header dropped 106 mV.** A triode sg13_lv_pmos at l = 0.26 um needs 4 to 5.5 kohm um. Fix: 480 um, the most the leakage budget allows, still 21 to 34 mV.
-- **Cross-coupled capacitors cost bandwidth when large.** At a stage gain of 1.7 the cap loads its own output more than it unloads the driver. Fix: kept at about 0.7 Cgd.
+- **Cross-coupled capacitors judged on a lone stage.** On one stage with its next stage as load, a capacitor larger than about 0.7 Cgd lowered the bandwidth, so the first cut kept them small. In the chain each stage's capacitors also unload the stage ahead, and the bandwidth row rose from 2.73 to 3.37 GHz at its worst corner when they grew to about three times Cgd (45 fF on gain2 and gain3, 37 fF on gain4), with no peaking. Fix: sized on the chain's bandwidth bench, not on the lone stage.
 - **gain1 gave 1.0 instead of 1.7.** The plan ran the offset loop's 1.2 mA through gain1's loads and cut gain1's tail by that much, so gain1's gm fell while its load resistance was set by the whole current. Fix: the loop's feedback pair carries 0.6 mA, PMOS sources from VBP supply its standing current, and gain1's loads carry only gain1's own 1.8 mA (gain 1.52). The sources add drain capacitance on gain1's outputs, whose pole is now 4.4 GHz and limits the bandwidth row (2.39 GHz at tt). Without them gain1 reaches 6.4 GHz at a gain of 1.25 (2.71 GHz overall); we kept the gain.
-- **Chain bandwidth 2.15 to 2.65 GHz with 20 uA/um stages.** A stage at 20 uA/um and 0.175 V reaches about 12 GHz of gain-bandwidth at ss_hot, and gain1 (narrow, with the loop's devices on its outputs) drove a 75 um gain2 with a pole at 4.4 GHz. More stages were rejected because the specification fixes four, and cross-coupled negative-resistance loads and a Cherry-Hooper stage gave less gain-bandwidth than a plain pair. Fix: gain2 to gain4 run at 40 uA/um with a 0.25 V drop, which halves their input capacitance and raises a stage's gain-bandwidth by about 40%, and gain4 is a 50 um pair. The row now reads 2.73 to 3.34 GHz; the ss corners are still short, where the tails run at 100 to 170 mV and out of saturation.
+- **Chain bandwidth 2.15 to 2.65 GHz with 20 uA/um stages.** A stage at 20 uA/um and 0.175 V reaches about 12 GHz of gain-bandwidth at ss_hot, and gain1 (narrow, with the loop's devices on its outputs) drove a 75 um gain2 with a pole at 4.4 GHz. More stages were rejected because the specification fixes four, and cross-coupled negative-resistance loads and a Cherry-Hooper stage gave less gain-bandwidth than a plain pair. Fix: gain2 to gain4 run at 40 uA/um with a 0.25 V drop, which halves their input capacitance and raises a stage's gain-bandwidth by about 40%, and gain4 is a 50 um pair. The row then read 2.73 to 3.34 GHz, short at the ss corners, where the tails run at 100 to 170 mV and out of saturation; larger cross-coupled capacitors closed the rest (above).
 - **The buffer leaked 2.6 uA at ff_hot.** gain4's outputs stayed high in power-down, so the buffer pairs sat on over their off tails. Fix: small NMOS clamps pull every stage output to VSS in power-down (0.60 uA now).
 - **Buffer tails near triode at ss with gain4 switched.** Each inner device carries the whole tail with its gate at the input common mode. Wider inner devices raised the swing by 19 mV but the leakage by 0.2 uA, so they stayed at 70 um.
 
@@ -35,5 +35,6 @@ Each entry is a failure met while building the first transistor cut, with its ca
 - **FAST lasted half of HOLD through d_cosim.** Each input change reaches the Verilog through an unknown value, and 0 to X to 1 counts as two rising edges. Fix: the co-simulation shell passes only settled ones to the sequencer, and `tests/cosim.test` runs five hold codes through ngspice.
 - **The chain run lost its sequencer after `reset`.** An Icarus co-simulation cannot be run twice in one ngspice process, so the second transient ran with no sequencer. Fix: the calibration stops the transient at 34 ns, sets the generator and resumes; EN sleeps the part and wakes it again for the measured run.
 - **pin_dbm 0.22 dB off after a CW calibration.** The power that a CW run delivers and the power over the middle of the "1" bits of the pattern differed by about 0.2 dB, in opposite directions at 5 and 10 Gb/s (-18.22 and -17.82 dBm); the cause was not isolated. Fix: the calibration runs on the pattern itself and measures the middle half of its "1" bits, as the post script does.
+- **pin_dbm -17.69 dBm at ss_cold.** The calibration period began 22 ns after EN, while the detector's input was still settling (the delivered power rose by 1 dB across that period at ss_cold), so the generator was set low. Fix: the calibration period starts 40 ns after EN and covers one whole PRBS period.
 - **The chain transient stopped at its first time point** ("timestep too small") with the full carrier applied at t = 0. Fix: the carrier ramps up over 0.5 ns.
 - **A `>` in an ngspice control expression was taken as a redirection.** Fix: `gt`.
