@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before any sizing by reviewers who had only the
 specification, the plan, the locked limits and the reference paper. Each
-finding below came with a failing case worked by hand. We fixed the plan for
-every one of them, and the table names the test or run that now covers it.
-A second reading of the plan added the cases C1 to C3.
+finding came with a failing case worked by hand from the kit's device points,
+and the figures in that column are from those hand calculations, not from
+simulation. A second reading of the plan added the cases C1 to C3. We fixed
+the plan for every finding, and the table names the test or run that now
+covers it. Figures in the fix column name the bench that gave them, on the
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +26,8 @@ A second reading of the plan added the cases C1 to C3.
      - gain1 to gain3 linear, gain4 a limiter, detector step at least 45 mV.
        As built, gain2 to gain4 run at 40 uA/um with 0.25 V of drop, which
        gives the same gain at more bandwidth than 20 uA/um; the detector
-       step is 12 to 31 mV, so the swing row is still open.
+       step is 12 to 30 mV (``design/det.sp``, schematic), so the swing row
+       is still open.
      - ``design/stage.sp`` at every corner; ``gain_to_buffer_input`` of the
        bandwidth bench; chain ``swing_mv`` at ss_hot.
    * - R2
@@ -73,7 +77,8 @@ A second reading of the plan added the cases C1 to C3.
      - high
      - Planned as a 1.2 mA feedback pair with gain1's tail cut by its DC
        share, which left gain1 at a gain of 1.0. Built as a 0.6 mA pair
-       whose standing current comes from PMOS sources, covering +-68 mV at
+       whose standing current comes from PMOS sources, covering +-68 mV (worked
+       from its current and gain1's load and gain) at
        gain1's input.
      - ``design/loop_range.sp``; offset row.
    * - R9
@@ -113,8 +118,8 @@ A second reading of the plan added the cases C1 to C3.
        input.
      - medium
      - Planned as 1 mA each with a 4 GHz pole. Built at 2 to 3 uA/um
-       (about 0.27 mA each at tt) for a larger step, with a pole of 3.1 GHz
-       at ss_hot.
+       (about 0.27 mA each at tt) for a larger step, with a pole of 2.3 GHz
+       at ss_hot (``design/det_ac.sp``, schematic).
      - ``design/det_ac.sp``; bandwidth and chain rows.
    * - C1
      - EN falls with READY high; the NAND stops the clock, so READY stays high

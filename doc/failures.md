@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first transistor cut, with its cause and the fix. Figures are from the schematic.
+Each entry is a failure met while building the first transistor cut, with its cause and the fix. Every figure is from the schematic. Detector figures come from `design/det.sp` and `design/det_ac.sp`, stage and buffer figures from `design/stage.sp` and `design/limiter.sp`, bias figures from `design/bias.sp`, loop figures from `bench/loop.sp`, bandwidth figures from `bench/bandwidth.sp`, and chain figures from `bench/chain.sp`, each run with `signoff sim` at the corner named.
 
 ## Detector
 
@@ -36,5 +36,6 @@ Each entry is a failure met while building the first transistor cut, with its ca
 - **The chain run lost its sequencer after `reset`.** An Icarus co-simulation cannot be run twice in one ngspice process, so the second transient ran with no sequencer. Fix: the calibration stops the transient at 34 ns, sets the generator and resumes; EN sleeps the part and wakes it again for the measured run.
 - **pin_dbm 0.22 dB off after a CW calibration.** The power that a CW run delivers and the power over the middle of the "1" bits of the pattern differed by about 0.2 dB, in opposite directions at 5 and 10 Gb/s (-18.22 and -17.82 dBm); the cause was not isolated. Fix: the calibration runs on the pattern itself and measures the middle half of its "1" bits, as the post script does.
 - **pin_dbm -17.69 dBm at ss_cold.** The calibration period began 22 ns after EN, while the detector's input was still settling (the delivered power rose by 1 dB across that period at ss_cold), so the generator was set low. Fix: the calibration period starts 40 ns after EN and covers one whole PRBS period.
+- **A chain run with no open eye printed no figures at all.** `meas/eye.tcl` stopped on the missing wake, so the errors, swing and power of that run were lost with it. Fix: with no wake it leaves `wake_ns` out, so that row fails as unmeasured, and it still prints the other figures. `tests/eye.test` (eye-swapped-pins) covers it.
 - **The chain transient stopped at its first time point** ("timestep too small") with the full carrier applied at t = 0. Fix: the carrier ramps up over 0.5 ns.
 - **A `>` in an ngspice control expression was taken as a redirection.** Fix: `gt`.
