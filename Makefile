@@ -2,15 +2,25 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/wairx.toml
 CORNER  ?= tt
 IVERILOG ?= iverilog
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 
 RTL := rtl/wairx_seq.sv rtl/wairx_seq_cosim.sv
 
-.PHONY: all rtl test seq-test chain sim budget design signoff clean
+.PHONY: all rtl test seq-test chain sim budget design mismatch crossings signoff clean
 
 # Design benches, config:bench, each run at the corners below one after another
 DESIGN_BENCHES := det:det det:det_ac det:det_pd det:det_cap gain:stage gain:limiter \
                   loop:bias loop:loop_range
-DESIGN_CORNERS ?= tt ss_hot ss_cold ff_cold
+DESIGN_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
+
+# Offset under mismatch away from tt: the weakest loop gain and the coldest slow corner
+MISMATCH_CORNERS ?= ss_hot ss_cold
+MISMATCH_SAMPLES ?= 60
+
+# Crossings of the specification's ranges, corners of design/crossings.toml
+CROSSING_BENCHES ?= det det_ac stage limiter bias loop bandwidth
+CROSSING_CORNERS ?= ss_cold_hv ff_hot_lv ss_bcs ff_wcs
 
 all: rtl
 
@@ -43,9 +53,31 @@ design:
 	mkdir -p build
 	for item in $(DESIGN_BENCHES); do \
 	    for corner in $(DESIGN_CORNERS); do \
-	        $(SIGNOFF) sim design/$${item%%:*}.toml $${item#*:} --corner $$corner | head -1; \
+	        $(SIGNOFF) sim design/$${item%%:*}.toml $${item#*:} --corner $$corner \
+	            --out build/design/$${item%%:*}.$${item#*:}.$$corner | sed -n 1p || true; \
 	    done; \
 	done | tee build/design.log
+	! grep -Eq 'runs failed|not measured|gave no value' build/design.log
+
+# A missed locked row at a crossing is a finding to record, so the loop goes
+# on; a bench that cannot run still fails the target.
+crossings: rtl
+	mkdir -p build
+	for bench in $(CROSSING_BENCHES); do \
+	    for corner in $(CROSSING_CORNERS); do \
+	        $(SIGNOFF) sim design/crossings.toml $$bench --corner $$corner \
+	            --out build/crossings/$$bench.$$corner | sed -n '1,2p' || true; \
+	    done; \
+	done | tee build/crossings.log
+	! grep -Eq 'runs failed|not measured|gave no value' build/crossings.log
+
+mismatch: rtl
+	mkdir -p build
+	for corner in $(MISMATCH_CORNERS); do \
+	    $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples $(MISMATCH_SAMPLES) \
+	        --out build/mismatch/$$corner | sed -n '1,2p' || true; \
+	done | tee build/mismatch.log
+	! grep -Eq 'runs failed|not measured|gave no value' build/mismatch.log
 
 budget:
 	tclsh budget/error_budget.tcl budget/paper.txt

@@ -12,8 +12,10 @@ XRSP SVDD SOP VSS rppd w=0.5u l=57u ; 30 kohm, 0.35 V drop at 12 uA
 XRSN SVDD SON VSS rppd w=0.5u l=57u ; matched to XRSP
 XSLP SOP VBP VDD VDD sg13_lv_pmos w=11u l=0.5u ng=2 ; about 38 uA from VBP, long for output resistance
 XSLN SON VBP VDD VDD sg13_lv_pmos w=11u l=0.5u ng=2 ; matched to XSLP
-XSENP SON SGP STAIL VSS sg13_lv_nmos w=16u l=0.6u ng=4 ; weak inversion, area for 1.4 mV offset sigma, 250 fF with the 2.7 kohm gives 240 MHz
-XSENN SOP SGN STAIL VSS sg13_lv_nmos w=16u l=0.6u ng=4 ; matched to XSENP
+XRDP SSP STAIL VSS rppd w=0.5u l=1.9u ; 1 kohm
+XRDN SSN STAIL VSS rppd w=0.5u l=1.9u ; 1 kohm
+XSENP SON SGP SSP VSS sg13_lv_nmos w=16u l=0.6u ng=4 ; weak inversion, area for 1.4 mV offset sigma, 250 fF with the 2.7 kohm gives 240 MHz
+XSENN SOP SGN SSN VSS sg13_lv_nmos w=16u l=0.6u ng=4 ; matched to XSENP
 XSTAIL STAIL VBN VSS VSS sg13_lv_nmos w=4u l=0.26u ; 100 uA from VBN
 
 * FILTER
