@@ -15,17 +15,17 @@ XREF VBN VBN VSS VSS sg13_lv_nmos w=4u l=0.26u ng=1
 
 * SOURCE
 * Runs of five bits and single bits at 200 ps, 40 ps edges, through gain2's load resistance.
-* The first run drives gain4 into limiting, the second uses +-64 mV, a 45 mV detector step after gain1 and gain2.
-VCM CM 0 {vdd-0.175}
+* The first run drives gain4 into limiting, the second uses +-64 mV.
+VCM CM 0 {vdd-0.26}
 EP SP CM DIFF 0 0.5
 EN SN CM DIFF 0 -0.5
 VDIFF DIFF 0 pwl(0 {-amp} 1n {-amp} 1.04n {amp} 2n {amp} 2.04n {-amp} 3n {-amp} 3.04n {amp} 3.2n {amp} 3.24n {-amp} 3.4n {-amp} 3.44n {amp} 3.6n {amp} 3.64n {-amp} 3.8n {-amp} 3.84n {amp} 4.8n {amp})
-RSP SP IN3P 117
-RSN SN IN3N 117
+RSP SP IN3P 220
+RSN SN IN3N 220
 
 * CHAIN
-X3 VDD VSS IN3P IN3N O3P O3N VBN BIAS_OFF wairx_gain
-X4 VDD VSS O3P O3N BUFP BUFN VBN BIAS_OFF wairx_gain wpair=50u ngpair=13 wtail=174u ngtail=44 lload=2.6u wcross=5u
+X3 VDD VSS IN3P IN3N O3P O3N VBN BIAS_OFF wairx_gain wpair=60u ngpair=6 wtail=125u ngtail=25 lload=3.52u wcross=7.1u whead=780u nghead=78
+X4 VDD VSS O3P O3N BUFP BUFN VBN BIAS_OFF wairx_gain wpair=86u ngpair=9 wtail=215u ngtail=43 lload=2.1u wcross=8.5u whead=1350u nghead=135
 XB VSS BUFP BUFN OUTP OUTN VBN wairx_buf
 
 * TERMINATION
@@ -36,12 +36,12 @@ CPN OUTN 0 60f
 
 * INPUT CAPACITANCE COPY
 * A second buffer, driven through gain4's load resistance, gives its input capacitance from the source current.
-VCMB CMB 0 {vdd-0.29}
+VCMB CMB 0 {vdd-0.27}
 EBP SBP CMB DB 0 0.5
 EBN SBN CMB DB 0 -0.5
 VDB DB 0 0 ac 1
-RBP SBP CINP 125
-RBN SBN CINN 125
+RBP SBP CINP 111
+RBN SBN CINN 111
 XBC VSS CINP CINN COP CON VBN wairx_buf
 RCP VTERMC COP 50
 RCN VTERMC CON 50
@@ -55,14 +55,14 @@ VDDPD4 VDDPD4 0 {vdd}
 VTERMPD VTERMPD 0 {vterm}
 VBNPD VBNPD 0 0
 VON BIAS_ON_PD 0 {vdd}
-X3PD VDDPD3 VSS VDDPD3 VDDPD3 P3P P3N VBNPD BIAS_ON_PD wairx_gain
-X4PD VDDPD4 VSS P3P P3N P4P P4N VBNPD BIAS_ON_PD wairx_gain wpair=50u ngpair=13 wtail=174u ngtail=44 lload=2.6u wcross=5u
+X3PD VDDPD3 VSS VDDPD3 VDDPD3 P3P P3N VBNPD BIAS_ON_PD wairx_gain wpair=60u ngpair=6 wtail=125u ngtail=25 lload=3.52u wcross=7.1u whead=780u nghead=78
+X4PD VDDPD4 VSS P3P P3N P4P P4N VBNPD BIAS_ON_PD wairx_gain wpair=86u ngpair=9 wtail=215u ngtail=43 lload=2.1u wcross=8.5u whead=1350u nghead=135
 XBPD VSS P4P P4N PDP PDN VBNPD wairx_buf
 RPP VTERMPD PDP 50
 RPN VTERMPD PDN 50
 
 .control
-save v(outp) v(outn) v(bufp) v(bufn) i(vterm) v(xb.srca) v(sbp) v(cinp) i(vddpd3) i(vddpd4) i(vtermpd)
+save v(outp) v(outn) v(bufp) v(bufn) i(vterm) v(xb.srca) v(xb.srcb) v(x4.tail) v(sbp) v(cinp) i(vddpd3) i(vddpd4) i(vtermpd)
 tran 1p 4.8n
 meas tran pin_p_high avg v(outp) from=1.8n to=2.0n
 meas tran pin_p_low avg v(outp) from=2.8n to=3.0n
@@ -74,6 +74,8 @@ meas tran gain4_high avg v(bufp) from=1.8n to=2.0n
 meas tran gain4_low avg v(bufn) from=1.8n to=2.0n
 meas tran iterm avg i(vterm) from=1n to=3n
 meas tran tail_a_min min v(xb.srca) from=1n to=3n
+meas tran tail_b_min min v(xb.srcb) from=1n to=3n
+meas tran tail4_min min v(x4.tail) from=1n to=3n
 let swing_p_mv = (pin_p_high - pin_p_low)*1e3
 let swing_n_mv = (pin_n_high - pin_n_low)*1e3
 let swing_mv = min(swing_p_mv, swing_n_mv)
@@ -81,7 +83,12 @@ let bit_mv = (bit_p_high - bit_p_low)*1e3
 let gain4_diff_mv = (gain4_high - gain4_low)*1e3
 let iterm_ma = -iterm*1e3
 
-print swing_p_mv swing_n_mv swing_mv bit_mv gain4_diff_mv iterm_ma tail_a_min
+let limit_mv = gain4_diff_mv
+let buffer_swing_mv = swing_mv
+let buffer_tail_full_mv = min(tail_a_min, tail_b_min)*1e3
+let gain4_tail_full_mv = tail4_min*1e3
+print swing_p_mv swing_n_mv bit_mv iterm_ma
+print limit_mv buffer_swing_mv buffer_tail_full_mv gain4_tail_full_mv
 
 alterparam amp=0.064
 reset
@@ -101,8 +108,16 @@ let leak_buf_ua = -i(vtermpd)*1e6
 print leak_gain3_ua leak_gain4_ua leak_buf_ua
 
 ac lin 1 1e9 1e9
-let iin = (v(sbp)-v(cinp))/125
-let cin_ff = imag(iin/v(cinp))/(2*pi*1e9)*1e15
-print cin_ff
+let iin = (v(sbp)-v(cinp))/111
+let buffer_cin_ff = imag(iin/v(cinp))/(2*pi*1e9)*1e15
+let buffer_gain = abs(v(cop)/(v(cinp)-v(cinn)))
+print buffer_cin_ff buffer_gain
+
+* BUFFER AT BALANCE
+op
+let buffer_tail_ma = -i(vtermc)*1e3
+let buffer_tail_vds_mv = v(xbc.srca)*1e3
+let buffer_tail_vdsat_mv = @n.xbc.xtla.nsg13_lv_nmos[vdss]*1e3
+print buffer_tail_ma buffer_tail_vds_mv buffer_tail_vdsat_mv
 .endc
 .end

@@ -13,22 +13,22 @@ XREF VBN VBN VSS VSS sg13_lv_nmos w=4u l=0.26u ng=1
 
 * SOURCE
 * The drive comes through gain1's load resistance at gain1's output common mode.
-VCM CM 0 {vdd-0.175}
+VCM CM 0 {vdd-0.3}
 EP SP CM DIFF 0 0.5
 EN SN CM DIFF 0 -0.5
 VDIFF DIFF 0 0 ac 1
-RSP SP IN2P 117
-RSN SN IN2N 117
+RSP SP IN2P 530
+RSN SN IN2N 530
 
 * CHAIN
-X2 VDD2 VSS IN2P IN2N O2P O2N VBN BIAS_OFF wairx_gain
-X3 VDDL VSS O2P O2N O3P O3N VBN BIAS_OFF wairx_gain
-X4 VDDL VSS O3P O3N O4P O4N VBN BIAS_OFF wairx_gain wpair=50u ngpair=13 wtail=174u ngtail=44 lload=2.6u wcross=5u
+X2 VDD2 VSS IN2P IN2N O2P O2N VBN BIAS_OFF wairx_gain wpair=42u ngpair=4 wtail=95u ngtail=19 lload=4.76u wcross=5.95u whead=600u nghead=60
+X3 VDDL VSS O2P O2N O3P O3N VBN BIAS_OFF wairx_gain wpair=60u ngpair=6 wtail=125u ngtail=25 lload=3.52u wcross=7.1u whead=780u nghead=78
+X4 VDDL VSS O3P O3N O4P O4N VBN BIAS_OFF wairx_gain wpair=86u ngpair=9 wtail=215u ngtail=43 lload=2.1u wcross=8.5u whead=1350u nghead=135
 
 * REPLICA TAIL
 * A copy of the tail held at a large Vds shows how far the real tail has left saturation.
 VREP REP 0 0.6
-XREP REP VBN VSS VSS sg13_lv_nmos w=130u l=0.26u ng=26
+XREP REP VBN VSS VSS sg13_lv_nmos w=95u l=0.26u ng=19
 
 .control
 op
@@ -38,7 +38,8 @@ let header_mv = (v(vdd2) - v(x2.vddl))*1e3
 let tail_vds_mv = v(x2.tail)*1e3
 let tail_ratio = -i(vdd2)/(-i(vrep))
 let vbn_v = v(vbn)
-print idd_ma drop_mv header_mv tail_vds_mv tail_ratio vbn_v
+let tail_vdsat_mv = @n.x2.xtail.nsg13_lv_nmos[vdss]*1e3
+print idd_ma drop_mv header_mv tail_vds_mv tail_vdsat_mv tail_ratio vbn_v
 
 ac dec 40 1e8 50e9
 let h = (v(o2p)-v(o2n))/(v(in2p)-v(in2n))

@@ -30,12 +30,13 @@ XFINVP FASTB FAST VDD VDD sg13_lv_pmos w=1u l=0.13u ; small inverter
 XFINVN FASTB FAST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; small inverter
 
 * FEEDBACK PAIR
-* PMOS sources from VBP carry the pair's standing current, so gain1's loads
-* carry only gain1's own tail and keep its gain.
-XFBP INJP FP FTAIL VSS sg13_lv_nmos w=20u l=0.13u ng=4 ; 15 uA/um for gm/ID, 23 fF on gain1's output
-XFBN INJN FN FTAIL VSS sg13_lv_nmos w=20u l=0.13u ng=4 ; matched to XFBP
-XFTAIL FTAIL VBN VSS VSS sg13_lv_nmos w=26u l=0.26u ng=6 ; 0.6 mA from VBN, +-68 mV range at gain1's input
-XFSRCP INJP VBP VDD VDD sg13_lv_pmos w=48u l=0.26u ng=12 ; 0.3 mA, half the tail
-XFSRCN INJN VBP VDD VDD sg13_lv_pmos w=48u l=0.26u ng=12 ; matched to XFSRCP
+* Small PMOS sources carry most of the pair's standing current, because through
+* gain1's loads all of it would take 55 mV of gain2's headroom. Larger sources
+* would pass the 15 fF allowed on each of gain1's outputs.
+XFBP INJP FP FTAIL VSS sg13_lv_nmos w=4u l=0.13u ng=1 ; one strip, small drain on gain1's output
+XFBN INJN FN FTAIL VSS sg13_lv_nmos w=4u l=0.13u ng=1 ; matched to XFBP
+XFTAIL FTAIL VBN VSS VSS sg13_lv_nmos w=8u l=0.26u ng=2 ; 0.2 mA from VBN, +-49 mV at gain1's input at tt
+XFSRCP INJP VBP VDD VDD sg13_lv_pmos w=12u l=0.26u ng=2 ; 75 uA from VBP, 8 fF on gain1's output
+XFSRCN INJN VBP VDD VDD sg13_lv_pmos w=12u l=0.26u ng=2 ; matched to XFSRCP
 
 .ends wairx_dcoc

@@ -1,25 +1,27 @@
 .subckt wairx_gain VDD VSS INP INN OUTP OUTN VBN BIAS_OFF
-+ wpair=37.5u ngpair=10 wtail=130u ngtail=26 lload=3.47u wcross=5.5u
++ wpair=60u ngpair=6 wtail=125u ngtail=25 lload=3.52u wcross=7.1u whead=780u nghead=78
 
 * HEADER
-* Sized by the 0.3 uA leakage budget rather than by drop, because sg13_lv_pmos needs about 5 kohm um here.
-XHEAD VDDL BIAS_OFF VDD VDD sg13_lv_pmos w=480u l=0.26u ng=48 ; 0.28 uA off at ff_hot, 34 mV at 3 mA at ss_hot
+* Scaled at 300 um a milliampere, about 15 mV of drop; the four headers leak
+* about 1.5 uA together at ff_hot, inside the power-down budget.
+XHEAD VDDL BIAS_OFF VDD VDD sg13_lv_pmos w={whead} l=0.26u ng={nghead} ; 0.5 nA/um off at ff_hot
 
 * LOADS
-XRLP VDDL OUTP VSS rppd w=6u l={lload} ; 167 ohm, 0.25 V at 1.5 mA a side
+XRLP VDDL OUTP VSS rppd w=6u l={lload} ; about 0.24 V of drop at tt; in gain4, +-0.5 V when switched
 XRLN VDDL OUTN VSS rppd w=6u l={lload} ; matched to XRLP
 
 * PAIR
-* At 40 uA/um the lower gm/ID is made up by the larger drop, and the halved
-* input capacitance raises the gain-bandwidth by about 40% over 20 uA/um.
-XINP OUTN INP TAIL VSS sg13_lv_nmos w={wpair} l=0.13u ng={ngpair} ; 40 uA/um at the balanced side current
+* Fingers about 10 um wide, because narrow fingers raise the threshold by
+* 30 to 40 mV at ss_cold and the tail below has no headroom to spare.
+XINP OUTN INP TAIL VSS sg13_lv_nmos w={wpair} l=0.13u ng={ngpair} ; 25 to 30 uA/um at tt in gain2 to gain4, gm/ID near 8.5 when hot
 XINN OUTP INN TAIL VSS sg13_lv_nmos w={wpair} l=0.13u ng={ngpair} ; matched to XINP
 
 * CROSS-COUPLED CAPACITORS
-* About three times Cgd. A lone stage loses bandwidth with caps this large, but in
-* the chain each stage's caps unload the stage ahead, and the four stages gain
-* 0.6 GHz overall with no peaking.
-XCCP OUTP INP cap_cmim w={wcross} l={wcross} ; 45 fF
+* The in-phase output drives each input, which cancels the Miller capacitance and
+* part of Cgs seen by the stage ahead. At 1.25 fF per um of pair the chain already
+* peaks by 1.9 dB at ss_cold, where the stage gain is highest; larger caps would
+* buy bandwidth at the hot corners only with more peaking there.
+XCCP OUTP INP cap_cmim w={wcross} l={wcross} ; 1.25 fF per um of pair
 XCCN OUTN INN cap_cmim w={wcross} l={wcross} ; matched to XCCP
 
 * OUTPUT CLAMPS
@@ -28,6 +30,6 @@ XPDP OUTP BIAS_OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; sinks the header l
 XPDN OUTN BIAS_OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; matched to XPDP
 
 * TAIL
-XTAIL TAIL VBN VSS VSS sg13_lv_nmos w={wtail} l=0.26u ng={ngtail} ; 3 mA from VBN at a 0.4 V drain
+XTAIL TAIL VBN VSS VSS sg13_lv_nmos w={wtail} l=0.26u ng={ngtail} ; 23 uA/um from VBN at tt, 5 um fingers as in the VBN line
 
 .ends wairx_gain
