@@ -30,12 +30,12 @@ XFINVP FASTB FAST VDD VDD sg13_lv_pmos w=1u l=0.13u ; small inverter
 XFINVN FASTB FAST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; small inverter
 
 * FEEDBACK PAIR
-* Small PMOS sources carry most of the pair's standing current, because through
-* gain1's loads all of it would take 55 mV of gain2's headroom. Larger sources
+* Small PMOS sources carry 60% of the pair's standing current, because through
+* gain1's loads all of it would take 65 mV of gain2's headroom. Larger sources
 * would pass the 15 fF allowed on each of gain1's outputs.
 XFBP INJP FP FTAIL VSS sg13_lv_nmos w=4u l=0.13u ng=1 ; one strip, small drain on gain1's output
 XFBN INJN FN FTAIL VSS sg13_lv_nmos w=4u l=0.13u ng=1 ; matched to XFBP
-XFTAIL FTAIL VBN VSS VSS sg13_lv_nmos w=8u l=0.26u ng=2 ; 0.2 mA from VBN, +-49 mV at gain1's input at tt
+XFTAIL FTAIL VBN VSS VSS sg13_lv_nmos w=10u l=0.26u ng=2 ; 0.25 mA from VBN, at least +-58 mV at gain1's input
 XFSRCP INJP VBP VDD VDD sg13_lv_pmos w=12u l=0.26u ng=2 ; 75 uA from VBP, 8 fF on gain1's output
 XFSRCN INJN VBP VDD VDD sg13_lv_pmos w=12u l=0.26u ng=2 ; matched to XFSRCP
 
