@@ -46,7 +46,7 @@ CFTP fop 0 60f
 CFTN fon 0 60f
 
 * LOOP'S LOAD ON GAIN1'S OUTPUT
-VINJCM injcm 0 {vdd-0.25}
+VINJCM injcm 0 {vdd-0.32}
 VINJP injp injcm 0 ac 1
 XLD vdd 0 senf senf injp injcm fast vbn vbp bias_on bias_off wairx_dcoc
 
