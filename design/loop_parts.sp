@@ -37,6 +37,7 @@ XLOAD vterm outp outn bench_load
 
 .control
 op
+print v(xamp.xdcoc.sop) v(xamp.xdcoc.svdd) v(xamp.xdcoc.ssp) v(xamp.xdcoc.stail) v(xamp.xdcoc.sgp) v(o4p)
 let vdd_level = v(vdd)
 
 * FAST MODE
