@@ -20,8 +20,8 @@ XDPB OUTP INN SRCB VSS sg13_lv_nmos w={wouter} l=0.13u ng={ngouter} ; matched to
 * Each in-phase pin drives the input on its own side. That takes (2G - 1) times the
 * cap, about half of it, off gain4's load and puts it on the 50 ohm pin, where the
 * pole stays above 10 GHz.
-XCNP OUTP INP cap_cmim w={wcross} l={wcross} ; 172 fF, input 148 fF at ff_hot and 87 to 113 fF elsewhere
-XCNN OUTN INN cap_cmim w={wcross} l={wcross} ; matched to XCNP
+XCNP OUTP INP cap_cmim w={wcross} l={wcross} mm_ok=1 ; 172 fF, input 148 fF at ff_hot and 87 to 113 fF elsewhere
+XCNN OUTN INN cap_cmim w={wcross} l={wcross} mm_ok=1 ; matched to XCNP
 
 * TAILS
 * The pins sit 0.5 V below VTERM at balance, so more current would push the

@@ -21,8 +21,8 @@ XINN OUTP INN TAIL VSS sg13_lv_nmos w={wpair} l=0.13u ng={ngpair} ; matched to X
 * part of Cgs seen by the stage ahead. At 1.25 fF per um of pair the chain already
 * peaks by 1.9 dB at ss_cold, where the stage gain is highest; larger caps would
 * buy bandwidth at the hot corners only with more peaking there.
-XCCP OUTP INP cap_cmim w={wcross} l={wcross} ; 1.25 fF per um of pair
-XCCN OUTN INN cap_cmim w={wcross} l={wcross} ; matched to XCCP
+XCCP OUTP INP cap_cmim w={wcross} l={wcross} mm_ok=1 ; 1.25 fF per um of pair
+XCCN OUTN INN cap_cmim w={wcross} l={wcross} mm_ok=1 ; matched to XCCP
 
 * OUTPUT CLAMPS
 * Pull both outputs low in power-down, so that the next stage and the buffer sit as off stacks.
