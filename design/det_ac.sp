@@ -12,15 +12,17 @@ XMbp VBP VBP VDD VDD sg13_lv_pmos w=8u l=0.26u ng=2
 Von ONDRV 0 {vdd}
 Ron ONDRV BIAS_ON 100
 Roff BIAS_OFF 0 100
-Rdl0 DL0 0 100
-Rdl1 DL1 0 100
-Rdl2 DL2 0 100
+Vdl0 DL0 0 {vdd}
+Vdl1 DL1 0 {vdd}
+Vdl2 DL2 0 0
 
 XDUT VDDCELL 0 RFP RFN DOUT DREF DL0 DL1 DL2 VBN VBP BIAS_ON BIAS_OFF wairx_det
 
-* GAIN1 AS LOAD, GAIN2 BEHIND IT
-XG1 VDD 0 DREF DOUT O1P O1N VBN BIAS_OFF wairx_gain wpair=45u ngpair=12 wtail=78u ngtail=16 wcross=3.1u lload=4.03u
+* GAIN1 AS LOAD, GAIN2 BEHIND IT, WIRE LOADS
+XG1 VDD 0 DREF DOUT O1P O1N VBN BIAS_OFF wairx_gain wpair=12u ngpair=4 wtail=42u ngtail=8 wcross=2u lload=10.8u
 XG2 VDD 0 O1P O1N O2P O2N VBN BIAS_OFF wairx_gain
+XWDOUT DOUT 0 cparasitic c=6f
+XWDREF DREF 0 cparasitic c=6f
 
 * TEST CURRENTS
 Iin RFN RFP dc 0 ac 1
@@ -35,13 +37,15 @@ let vtap = v(xdut.tap)
 let vgate = v(xdut.vgate)
 let vcas = v(xdut.vcas)
 let side_ua = @n.xdut.xmc.nsg13_lv_nmos[ids]*1e6/2
-let density = side_ua/50
+let density = side_ua/56
 
 echo "idd_ma = $&idd_ma"
 echo "dout_v = $&v(dout)"
 echo "dref_v = $&v(dref)"
 echo "drop_mv = $&drop_mv"
 echo "dref_drop_mv = $&dref_drop_mv"
+let offset_mv = (v(dout)-v(dref))*1e3
+echo "offset_mv = $&offset_mv"
 echo "vgate_v = $&vgate"
 
 echo "vtap_v = $&vtap"

@@ -11,9 +11,9 @@ XMbp VBP VBP VDD VDD sg13_lv_pmos w=8u l=0.26u ng=2
 Von ONDRV 0 {vdd}
 Ron ONDRV BIAS_ON 100
 Roff BIAS_OFF 0 100
-Rdl0 DL0 0 100
-Rdl1 DL1 0 100
-Rdl2 DL2 0 100
+Vdl0 DL0 0 {vdd}
+Vdl1 DL1 0 {vdd}
+Vdl2 DL2 0 0
 
 * DETECTOR ALONE
 XDUT VDD 0 RFP RFN DOUT DREF DL0 DL1 DL2 VBN VBP BIAS_ON BIAS_OFF wairx_det
@@ -22,7 +22,7 @@ Iout 0 DOUT dc 0 ac 1
 * GAIN1 AND GAIN2, INPUT HELD AT THE DETECTOR LEVEL
 Vref REFIN 0 {vdd-0.2}
 Vin GIN REFIN dc 0 ac 1
-XG1 VDD 0 REFIN GIN O1P O1N VBN BIAS_OFF wairx_gain wpair=45u ngpair=12 wtail=78u ngtail=16 wcross=3.1u lload=4.03u
+XG1 VDD 0 REFIN GIN O1P O1N VBN BIAS_OFF wairx_gain wpair=12u ngpair=4 wtail=42u ngtail=8 wcross=2u lload=10.8u
 XG2 VDD 0 O1P O1N O2P O2N VBN BIAS_OFF wairx_gain
 
 .control

@@ -1,14 +1,14 @@
 pair unit input impedance at 50 GHz
 
-* One side of the pair as 25 RF units, and the same width as one instance.
+* One side of the pair as 30 RF units, and the same width as one instance.
 * The RF model adds a fixed gate resistance to every instance, so the unit count sets the gate loss.
 Vd D 0 0.5
-Vgu GU 0 dc 0.54 ac 1
-XU D GU 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=25 rfmode=1
-Vgs GS 0 dc 0.54 ac 1
-XS D GS 0 0 sg13_lv_nmos w=50u l=0.13u ng=25 rfmode=1
-Vgq GQ 0 dc 0.54 ac 1
-XQ D GQ 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=25 rfmode=0
+Vgu GU 0 dc 0.44 ac 1
+XU D GU 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=30 rfmode=1
+Vgs GS 0 dc 0.44 ac 1
+XS D GS 0 0 sg13_lv_nmos w=60u l=0.13u ng=30 rfmode=1
+Vgq GQ 0 dc 0.44 ac 1
+XQ D GQ 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=30 rfmode=0
 
 .control
 op

@@ -1,21 +1,49 @@
 .subckt wairx_det VDD VSS RFP RFN DOUT DREF DL0 DL1 DL2 VBN VBP BIAS_ON BIAS_OFF
 
 * GATE BIAS
-XMsrc VGATE VBP VDD VDD sg13_lv_pmos w=3.2u l=0.26u ng=1 ; 20 uA from the VBP line, four pair units' share
-XMrep VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=4 rfmode=1 ; four pair units; 20 uA charges VGATE within 10 ns of wake
-XCgate VGATE VSS cap_cmim w=12u l=12u ; quiet end for the gate resistors, small for a fast wake
+* The DL legs add replica current, so the code scales the pair current and with it the drop on the rppd loads.
+XMsrc VGATE VBP VDD VDD sg13_lv_pmos w=10.2u l=0.26u ng=1 ; 64 uA, with legs 0 and 1 the replica's 75 uA
+XMleg0 LEG0 VBP VDD VDD sg13_lv_pmos w=0.6u l=0.26u ng=1 ; DL0 leg, 3.75 uA
+XMsw0 VGATE SEL0 LEG0 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; leg switch, minimum size
+XMleg1 LEG1 VBP VDD VDD sg13_lv_pmos w=1.2u l=0.26u ng=1 ; DL1 leg, 7.5 uA
+XMsw1 VGATE SEL1 LEG1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; leg switch, minimum size
+XMleg2 LEG2 VBP VDD VDD sg13_lv_pmos w=2.4u l=0.26u ng=1 ; DL2 leg, 15 uA
+XMsw2 VGATE SEL2 LEG2 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; leg switch, minimum size
+XMrep0 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep1 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep2 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep3 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep4 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep5 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep6 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep7 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep8 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep9 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep10 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep11 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep12 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep13 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep14 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep15 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep16 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep17 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep18 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep19 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep20 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep21 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XCgate VGATE VSS cap_cmim w=10u l=10u ; 150 fF takes the dip's charge and still wakes within 7 ns
 XMoff VGATE BIAS_OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; power-down pull-down, small for leakage
+* The gate resistors trade the common-mode recovery after a carrier edge against their
+* differential loading of the balun, which costs about 5% of gate swing at 0.7 kohm.
+XRgp RFP VGATE VSS rppd w=0.5u l=1.2u ; 0.7 kohm
+XRgn RFN VGATE VSS rppd w=0.5u l=1.2u ; matched to XRgp
 
 * CASCODE BIAS
-* A diode stack puts TAP at VGATE, so the pair sees the replica's drain voltage. At ss_cold the
-* stack runs out of headroom and VCAS rests near VDD, which only lowers the pair's drain a little.
-XMcsrc VCAS VBP VDD VDD sg13_lv_pmos w=1.6u l=0.26u ng=1 ; 10 uA from the VBP line
-XMcd VCAS VCAS CTAP VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 ; 22 uA/um, the density of XMc
-XMrd CTAP CTAP VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ; pair density, so CTAP sits at VGATE
-XCcas VCAS VSS cap_cmim w=10u l=10u ; holds the cascode gate against the tap's 100 GHz ripple
+XMcsrc VCAS VBP VDD VDD sg13_lv_pmos w=3.2u l=0.26u ng=1 ; 20 uA from the VBP line
+XMcd VCAS VCAS CTAP VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ; 25 uA/um, near the density of the cascodes
+XMrd CTAP CTAP VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4 ; pair density, so CTAP sits near VGATE
+XCcas VCAS VSS cap_cmim w=5u l=5u ; 37 fF against the tap ripple, small for the wake
 XMcoff VCAS BIAS_OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; power-down pull-down, small for leakage
-XRgp RFP VGATE VSS rppd w=0.5u l=5u ; 2.7 kohm, far above the gate reactance at 50 GHz
-XRgn RFN VGATE VSS rppd w=0.5u l=5u ; 2.7 kohm, far above the gate reactance at 50 GHz
 
 * LEG SELECT
 XSp0a SEL0 DL0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; static gate, minimum size
@@ -32,22 +60,126 @@ XSn2a SEL2 DL2 SN2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static gate, minimum s
 XSn2b SN2 BIAS_ON VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static gate, minimum size
 
 * DETECTOR
-* Each side is 25 RF units in parallel, because the kit's RF model adds a fixed 40 ohm gate
-* resistance to every instance.
-XM1 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=25 rfmode=1 ; 25 RF units of 2u, 2.7 uA/um, near threshold for a large push-push rise
-XM2 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=25 rfmode=1 ; 25 RF units of 2u, 2.7 uA/um, near threshold for a large push-push rise
-XMc DOUT VCAS TAP VSS sg13_lv_nmos w=12u l=0.13u ng=2 ; 22 uA/um, one shared drain strip for a small load
-XL0 DOUT BIAS_OFF VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 ; always-on leg, sets the 3 GHz output pole at ss_hot
-XL1 DOUT SEL0 VDD VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 ; binary leg 1x
-XL2 DOUT SEL1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ; binary leg 2x
-XL3 DOUT SEL2 VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ; binary leg 4x
+* Each side is 28 RF units of 2 um, each its own instance, so every unit draws its own
+* mismatch and carries the RF model's 40 ohm gate resistance in parallel with the others.
+XMp0 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp1 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp2 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp3 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp4 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp5 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp6 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp7 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp8 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp9 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp10 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp11 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp12 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp13 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp14 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp15 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp16 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp17 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp18 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp19 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp20 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp21 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp22 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp23 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp24 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp25 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp26 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp27 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn0 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn1 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn2 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn3 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn4 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn5 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn6 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn7 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn8 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn9 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn10 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn11 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn12 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn13 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn14 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn15 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn16 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn17 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn18 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn19 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn20 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn21 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn22 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn23 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn24 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn25 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn26 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn27 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMc DOUT VCAS TAP VSS sg13_lv_nmos w=6u l=0.13u ng=2 ; about 32 uA/um, narrow for a small DOUT node
+* The load is rppd rather than a triode PMOS, so the drop is the replica-set current times a
+* resistor and stays within a few percent over the MOS corners without a servo.
+XMR0 VDD DOUT VSS rppd w=2u l=9.2u ; 1.2 kohm, 0.23 V at the sensitivity code, 2 um wide for matching
 
 * DUMMY
-XD1 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=25 rfmode=1 ; copy of XM1
-XD2 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=25 rfmode=1 ; copy of XM2
-XDc DREF VCAS TAPREF VSS sg13_lv_nmos w=12u l=0.13u ng=2 ; copy of XMc
-XDL0 DREF BIAS_OFF VDD VDD sg13_lv_pmos w=5u l=0.13u ng=2 ; copy of XL0
-XDL1 DREF SEL0 VDD VDD sg13_lv_pmos w=0.2u l=0.13u ng=1 ; copy of XL1
-XDL2 DREF SEL1 VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 ; copy of XL2
-XDL3 DREF SEL2 VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ; copy of XL3
+XDp0 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp0
+XDp1 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp1
+XDp2 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp2
+XDp3 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp3
+XDp4 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp4
+XDp5 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp5
+XDp6 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp6
+XDp7 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp7
+XDp8 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp8
+XDp9 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp9
+XDp10 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp10
+XDp11 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp11
+XDp12 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp12
+XDp13 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp13
+XDp14 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp14
+XDp15 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp15
+XDp16 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp16
+XDp17 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp17
+XDp18 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp18
+XDp19 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp19
+XDp20 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp20
+XDp21 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp21
+XDp22 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp22
+XDp23 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp23
+XDp24 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp24
+XDp25 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp25
+XDp26 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp26
+XDp27 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp27
+XDn0 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn0
+XDn1 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn1
+XDn2 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn2
+XDn3 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn3
+XDn4 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn4
+XDn5 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn5
+XDn6 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn6
+XDn7 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn7
+XDn8 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn8
+XDn9 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn9
+XDn10 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn10
+XDn11 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn11
+XDn12 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn12
+XDn13 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn13
+XDn14 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn14
+XDn15 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn15
+XDn16 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn16
+XDn17 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn17
+XDn18 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn18
+XDn19 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn19
+XDn20 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn20
+XDn21 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn21
+XDn22 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn22
+XDn23 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn23
+XDn24 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn24
+XDn25 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn25
+XDn26 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn26
+XDn27 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn27
+XDc DREF VCAS TAPREF VSS sg13_lv_nmos w=6u l=0.13u ng=2 ; copy of XMc
+XDR0 VDD DREF VSS rppd w=2u l=9.2u ; copy of XMR0
 .ends
