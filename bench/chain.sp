@@ -24,8 +24,8 @@ RCLK clkin clk 50
 VEN enin 0 pwl(0 0 2n 0 2.05n {vdd} 67.4n {vdd} 67.45n 0 77.4n 0 77.45n {vdd})
 REN enin en 50
 VHIGH high 0 {vdd}
-RDL0 high dl0 1k
-RDL1 high dl1 1k
+RDL0 0 dl0 1k
+RDL1 0 dl1 1k
 RDL2 0 dl2 1k
 RH4 0 hold4 1k
 RH3 high hold3 1k

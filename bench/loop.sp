@@ -13,8 +13,8 @@ RBIASON high bias_on 1k
 XBIAS vdd 0 ibias bias_on bias_off vbn vbp wairx_bias
 
 * DETECTOR, NO CARRIER
-RDL0 high dl0 1k
-RDL1 high dl1 1k
+RDL0 0 dl0 1k
+RDL1 0 dl1 1k
 RDL2 0 dl2 1k
 XBALUN rfp rfn bench_balun_quiet
 XDET vdd 0 rfp rfn dout dref dl0 dl1 dl2 vbn vbp bias_on bias_off wairx_det

@@ -17,8 +17,8 @@ VCLK clkin 0 pulse(0 {vdd} 30.7n 50p 50p 1.95n 4n)
 RCLK clkin clk 50
 VEN enin 0 pwl(0 0 40n 0 40.05n {vdd})
 REN enin en 50
-RDL0 vdd dl0 1k
-RDL1 vdd dl1 1k
+RDL0 0 dl0 1k
+RDL1 0 dl1 1k
 RDL2 0 dl2 1k
 RH4 0 hold4 1k
 RH3 vdd hold3 1k

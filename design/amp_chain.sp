@@ -12,8 +12,8 @@ XIBIAS vdd vbench ibias bench_ibias
 VHIGH high 0 {vdd}
 REN high en 1k
 RCLK 0 clk 1k
-RDL0 high dl0 1k
-RDL1 high dl1 1k
+RDL0 0 dl0 1k
+RDL1 0 dl1 1k
 RDL2 0 dl2 1k
 
 * SEQUENCER HELD: BIASED, SLOW POLE

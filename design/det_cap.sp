@@ -11,8 +11,8 @@ XMbp VBP VBP VDD VDD sg13_lv_pmos w=8u l=0.26u ng=2
 Von ONDRV 0 {vdd}
 Ron ONDRV BIAS_ON 100
 Roff BIAS_OFF 0 100
-Vdl0 DL0 0 {vdd}
-Vdl1 DL1 0 {vdd}
+Vdl0 DL0 0 0
+Vdl1 DL1 0 0
 Vdl2 DL2 0 0
 
 * DETECTOR ALONE
@@ -22,8 +22,8 @@ Iout 0 DOUT dc 0 ac 1
 * GAIN1 AND GAIN2, INPUT HELD AT THE DETECTOR LEVEL
 Vref REFIN 0 {vdd-0.2}
 Vin GIN REFIN dc 0 ac 1
-XG1 VDD 0 REFIN GIN O1P O1N VBN BIAS_OFF wairx_gain wpair=12u ngpair=4 wtail=42u ngtail=8 wcross=2u lload=10.8u
-XG2 VDD 0 O1P O1N O2P O2N VBN BIAS_OFF wairx_gain
+XG1 VDD 0 REFIN GIN O1P O1N VBN BIAS_OFF wairx_gain wpair=12u ngpair=4 wtail=42u ngtail=8 lload=12.4u wcross=1.55u whead=320u nghead=32
+XG2 VDD 0 O1P O1N O2P O2N VBN BIAS_OFF wairx_gain wpair=42u ngpair=4 wtail=95u ngtail=19 lload=4.76u wcross=5.95u whead=600u nghead=60
 
 .control
 op

@@ -1,36 +1,7 @@
 .subckt wairx_det VDD VSS RFP RFN DOUT DREF DL0 DL1 DL2 VBN VBP BIAS_ON BIAS_OFF
 
 * GATE BIAS
-* The DL legs add replica current, so the code scales the pair current and with it the drop on the rppd loads.
-XMsrc VGATE VBP VDD VDD sg13_lv_pmos w=10.2u l=0.26u ng=1 ; 64 uA, with legs 0 and 1 the replica's 75 uA
-XMleg0 LEG0 VBP VDD VDD sg13_lv_pmos w=0.6u l=0.26u ng=1 ; DL0 leg, 3.75 uA
-XMsw0 VGATE SEL0 LEG0 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; leg switch, minimum size
-XMleg1 LEG1 VBP VDD VDD sg13_lv_pmos w=1.2u l=0.26u ng=1 ; DL1 leg, 7.5 uA
-XMsw1 VGATE SEL1 LEG1 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; leg switch, minimum size
-XMleg2 LEG2 VBP VDD VDD sg13_lv_pmos w=2.4u l=0.26u ng=1 ; DL2 leg, 15 uA
-XMsw2 VGATE SEL2 LEG2 VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; leg switch, minimum size
-XMrep0 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep1 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep2 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep3 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep4 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep5 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep6 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep7 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep8 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep9 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep10 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep11 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep12 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep13 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep14 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep15 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep16 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep17 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep18 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep19 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep20 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep21 VGATE VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMsrc VGATE VBP VDD VDD sg13_lv_pmos w=12u l=0.26u ng=1 ; 75 uA from the VBP line, the replica's current
 XCgate VGATE VSS cap_cmim w=10u l=10u ; 150 fF takes the dip's charge and still wakes within 7 ns
 XMoff VGATE BIAS_OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; power-down pull-down, small for leakage
 * The gate resistors trade the common-mode recovery after a carrier edge against their
@@ -119,9 +90,14 @@ XMn25 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near 
 XMn26 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
 XMn27 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
 XMc DOUT VCAS TAP VSS sg13_lv_nmos w=6u l=0.13u ng=2 ; about 32 uA/um, narrow for a small DOUT node
-* The load is rppd rather than a triode PMOS, so the drop is the replica-set current times a
-* resistor and stays within a few percent over the MOS corners without a servo.
-XMR0 VDD DOUT VSS rppd w=2u l=9.2u ; 1.2 kohm, 0.23 V at the sensitivity code, 2 um wide for matching
+* LOAD
+* The base load is rppd, so the drop is the replica-set current times a resistor and holds over
+* the corners without a servo. The DL bits switch triode PMOS legs across it, and code 000,
+* every leg off, is the most sensitive.
+XMR0 VDD DOUT VSS rppd w=2u l=9.2u ; 1.2 kohm, 0.23 V at code 000, 2 um wide for matching
+XL1 DOUT SEL0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; binary leg 1x, about 8 kohm
+XL2 DOUT SEL1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; binary leg 2x
+XL3 DOUT SEL2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ; binary leg 4x
 
 * DUMMY
 XDp0 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp0
@@ -182,4 +158,10 @@ XDn26 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn
 XDn27 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn27
 XDc DREF VCAS TAPREF VSS sg13_lv_nmos w=6u l=0.13u ng=2 ; copy of XMc
 XDR0 VDD DREF VSS rppd w=2u l=9.2u ; copy of XMR0
+XDL1 DREF SEL0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; copy of XL1
+XDL2 DREF SEL1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; copy of XL2
+XDL3 DREF SEL2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ; copy of XL3
+* DREF is held still against gain1's tail, which moves with DOUT and couples in through the
+* pair's gate capacitance.
+XCref DREF VSS cap_cmim w=18u l=18u ; 0.5 pF, 0.6 ns with the load
 .ends
