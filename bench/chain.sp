@@ -6,8 +6,16 @@ wairx chain: 50 GHz OOK PRBS7 through the whole receiver
 .include ip/wairx.spice
 
 .param bitrate=5e9
-.param tdata={155/bitrate}
 .csparam bit_rate={bitrate}
+
+* TIMELINE
+* EN wakes the part for the carrier calibration, sleeps it at 51.4 ns and wakes
+* it again at 61.4 ns for the measured run, which ends at 196.4 ns. The second
+* wake keeps its phase to CLK (0.7 ns after a rising edge), so the synchroniser
+* sees it as before.
+.param t_wake=61.4n
+.param t_ones={t_wake+53.4n}          ; first of the run of seven ones
+.param t_pattern={t_ones-(126+127*floor((t_ones-126/bitrate-2n)*bitrate/127))/bitrate}
 
 * SUPPLIES
 VVDD vdd 0 {vdd}
@@ -19,9 +27,7 @@ XIBIAS vdd vbench ibias bench_ibias
 * CLOCK, ENABLE AND STATIC PINS
 VCLK clkin 0 pulse(0 {vdd} 0.7n 50p 50p 1.95n 4n)
 RCLK clkin clk 50
-* EN wakes the part once for the carrier calibration, sleeps it at 67.4 ns and
-* wakes it again at 77.4 ns for the measured run.
-VEN enin 0 pwl(0 0 2n 0 2.05n {vdd} 67.4n {vdd} 67.45n 0 77.4n 0 77.45n {vdd})
+VEN enin 0 pwl(0 0 2n 0 2.05n {vdd} 51.4n {vdd} 51.45n 0 61.4n 0 61.45n {vdd})
 REN enin en 50
 VHIGH high 0 {vdd}
 RDL0 high dl0 1k
@@ -34,11 +40,16 @@ RH1 0 hold1 1k
 RH0 0 hold0 1k
 
 * PRBS7 DATA, x^7 + x^6 + 1
-* Starting 155 bits late puts a run of seven ones at 132.4 to 133.8 ns at
-* 5 Gb/s, where FAST falls after the second wake, the worst moment for the
-* switch to the slow pole.
-VBIT bitclk 0 pulse(0 1 {tdata} 2p 2p {0.5/bitrate-2p} {1/bitrate})
-ABIT [bitclk] [dbitclk] bench_adc
+* The pattern starts from all ones at t_pattern, whole PRBS periods before its
+* run of seven ones at t_ones and as early after 2 ns as that allows: 13.4 ns at
+* 5 Gb/s. The ones then last from 114.8 to 116.2 ns, and FAST, which falls at
+* 115.9 ns after the second wake, leaves the fast pole in the sixth of them.
+* The bit clock is a NAND ring in the event domain, started once by VGO, so
+* that no analog clock edge breaks the time step every half bit. Its first
+* rising edge falls 2 ps after t_pattern, as the bridged pulse source's did.
+VGO go 0 pwl(0 0 {t_pattern-1/bitrate} 0 {t_pattern-1/bitrate+2p} 1)
+AGO [go] [dgo] bench_adc
+ACLK [dgo dbitclk] dbitclk bench_ring
 AFB [dq6 dq7] dfb bench_xor
 AQ1 dfb dbitclk null null dq1 null bench_dff
 AQ2 dq1 dbitclk null null dq2 null bench_dff
@@ -49,6 +60,7 @@ AQ6 dq5 dbitclk null null dq6 null bench_dff
 AQ7 dq6 dbitclk null null dq7 null bench_dff
 ADATA [dq7] [data] bench_dac
 .model bench_adc adc_bridge(in_low=0.4 in_high=0.6 rise_delay=1p fall_delay=1p)
+.model bench_ring d_nand(rise_delay={0.5/bitrate} fall_delay={0.5/bitrate})
 .model bench_xor d_xor(rise_delay=1p fall_delay=1p)
 .model bench_dff d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic=1 rise_delay=1p fall_delay=1p)
 .model bench_dac dac_bridge(out_low=0 out_high=1 t_rise={0.2/bitrate} t_fall={0.2/bitrate})
@@ -75,22 +87,31 @@ XDUT vdd 0 rfp rfn outp outn en clk dl0 dl1 dl2 ibias ready
 + hold4 hold3 hold2 hold1 hold0 wairx
 
 .control
-save v(outp) v(outn) v(en) v(data) v(prim) i(vprobe) v(vdd) v(vterm) i(vvdd) i(vvterm) v(ready)
-+ v(xdut.xcore.dout) v(xdut.xcore.dref) v(xdut.xcore.o4p) v(xdut.xcore.o4n)
-+ v(xdut.xcore.fast) v(xdut.xcore.bias_on)
+save v(outp) v(outn) v(en) v(data) v(prim) i(vprobe) v(vdd) v(vterm) i(vvdd) i(vvterm)
++ v(xdut.xcore.fast)
+
+* TIME STEP
+* Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole circuit.
+* At 2 the delivered power, the detector step and the swing stay within 0.7% of
+* trtol 1; at 7 the delivered power rose 3.7%. The 5 ps ceiling binds only
+* while the carrier is off, where a 1 ps ceiling spent over a quarter of the
+* time points.
+set xtrtol=2
 
 * CALIBRATION, BIASED
-* The run stops at 67.4 ns to set the generator from the power over the middle
-* half of the "1" bits of one whole PRBS period from 42 ns, the measure the
-* post script applies to the last period. The detector's input settles within
-* about 35 ns of EN at ss_cold, so the period starts 40 ns after EN. A reset would reload the
-* sequencer's co-simulation, which cannot run twice in one process.
-stop when time > 67.4n
-tran 1p 212.4n
+* The run stops at 51.4 ns to set the generator from the power over the middle
+* half of the "1" bits of the PRBS period that ends there, the measure the post
+* script applies to the last period. At 5 Gb/s that period starts at 26 ns,
+* about 18 ns after BIAS_ON, for a detector input that settles within about
+* 10 ns.
+* A reset would reload the sequencer's co-simulation, which cannot run twice in
+* one process.
+stop when time > 51.4n
+tran 1p 196.4n 0 5p
 linearize v(prim) i(vprobe) v(data)
 let pin = v(prim)*i(vprobe)
 let bit_phase = time*bit_rate - floor(time*bit_rate)
-let in_period = (time ge 42e-9)*(time le 42e-9 + 127/bit_rate)
+let in_period = (time ge 51.4e-9 - 127/bit_rate)*(time le 51.4e-9)
 let in_window = in_period*(bit_phase ge 0.25)*(bit_phase le 0.75)*(v(data) gt 0.99)
 let pcal = mean(pin*in_window)/mean(in_window)
 if pcal <= 0
@@ -108,7 +129,7 @@ resume
 meas tran fast_fall when v(xdut.xcore.fast)=0.6 fall=last
 let fast_fall_ns = fast_fall*1e9
 echo "fast_fall_ns = $&fast_fall_ns"
-echo "t_start=72e-9" > chain.par
+echo "t_start=56e-9" > chain.par
 let pin = v(prim)*i(vprobe)
 let psup = -v(vdd)*i(vvdd)-v(vterm)*i(vvterm)
 linearize v(outp) v(outn) v(en) v(data) pin psup
@@ -119,6 +140,12 @@ let data = v(data)
 set wr_singlescale
 set wr_vecnames
 wrdata chain.dat outp outn en data pin psup
+
+* CPU TIME
+* This ngspice's rusage reports wall time only, so the figure is read from ps.
+set cpu_seconds = `ps --no-headers -o times -p $$`
+let cpu_min = $cpu_seconds/60
+echo "cpu_min = $&cpu_min"
 .endc
 
 .end
