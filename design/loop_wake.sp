@@ -4,7 +4,7 @@ wairx offset loop: residue when FAST falls after a run of seven ones
 .include ip/wairx_amp.spice
 .option method=gear reltol=1e-4
 
-.param step=0.04
+.param step=0.035
 .param drop=0.2
 .param bitrate=5e9
 .param tbit={1/bitrate}

@@ -8,7 +8,7 @@ XRISN SENN SGN VSS rppd w=0.5u l=5u ; matched to XRISP
 * The PMOS sources run close to triode, so their output resistance, and with it
 * the stage gain, rises with temperature. That offsets most of the stages' gain
 * loss when hot and holds the loop gain within 30 to 60 over the corners.
-XSHEAD SVDD BIAS_OFF VDD VDD sg13_lv_pmos w=4u l=0.26u ; 0.2 nA off, 5 mV drop at 40 uA
+XSHEAD SVDD BIAS_OFF VDD VDD sg13_lv_pmos w=12u l=0.26u ng=2 ; 6 nA off, about 25 mV at both stages' 65 uA
 XRSP SVDD SOP VSS rppd w=0.5u l=96u ; 50 kohm, sets the output common mode
 XRSN SVDD SON VSS rppd w=0.5u l=96u ; matched to XRSP
 XSLP SOP VBP VDD VDD sg13_lv_pmos w=22u l=1u ng=4 ; about 44 uA from VBP
@@ -19,14 +19,23 @@ XRDP SSP STAIL VSS rppd w=0.5u l=0.48u ; 0.25 kohm of degeneration, flattens the
 XRDN SSN STAIL VSS rppd w=0.5u l=0.48u ; matched to XRDP
 XSTAIL STAIL VBN VSS VSS sg13_lv_nmos w=4u l=0.26u ; 100 uA from VBN
 
+* SECOND STAGE
+* It raises the loop gain, and with it the suppression of every offset ahead of gain1, while
+* the filter resistors are scaled up by the same factor, so both crossovers stay in place.
+XRGP SVDD GOP VSS rppd w=0.5u l=19.2u ; 10 kohm, 0.25 V drop
+XRGN SVDD GON VSS rppd w=0.5u l=19.2u ; matched to XRGP
+XGAP GON SOP GTAIL VSS sg13_lv_nmos w=4u l=0.26u ng=1 ; small gates keep the first stage's output pole near 600 MHz
+XGAN GOP SON GTAIL VSS sg13_lv_nmos w=4u l=0.26u ng=1 ; matched to XGAP
+XGTAIL GTAIL VBN VSS VSS sg13_lv_nmos w=2u l=0.26u ; 50 uA from VBN
+
 * FILTER
 * FAST shorts only XRFP, so the fast pole is set by the fixed 15 kohm in series
 * with the sense output rather than by that output alone, which moves more
 * over the corners.
-XRAP SOP SFP VSS rppd w=0.5u l=24.5u ; 15 kohm, fast pole near 1 MHz at tt
-XRAN SON SFN VSS rppd w=0.5u l=24.5u ; matched to XRAP
-XRFP SFP FP VSS rppd w=0.5u l=319u ; 195 kohm, slow pole near 80 kHz at tt
-XRFN SFN FN VSS rppd w=0.5u l=319u ; matched to XRFP
+XRAP GOP SFP VSS rppd w=0.5u l=192u ; 100 kohm, fast pole near 0.2 MHz at tt
+XRAN GON SFN VSS rppd w=0.5u l=192u ; matched to XRAP
+XRFP SFP FP VSS rppd w=0.5u l=1060u ; 550 kohm, slow pole near 25 kHz at tt
+XRFN SFN FN VSS rppd w=0.5u l=1060u ; matched to XRFP
 XCF FP FN cap_cmim w=58u l=58u ; 5 pF differential
 XFSWNP SFP FAST FP VSS sg13_lv_nmos w=4u l=0.13u ; transmission gate across XRFP
 XFSWPP SFP FASTB FP VDD sg13_lv_pmos w=10u l=0.13u ng=2 ; carries the switch at ss_cold

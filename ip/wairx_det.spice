@@ -2,6 +2,18 @@
 
 * GATE BIAS
 XMsrc VGATE VBP VDD VDD sg13_lv_pmos w=12u l=0.26u ng=1 ; 75 uA from the VBP line, the replica's current
+* Replica units at the pair's density set VGATE, each its own instance like the pair.
+XMrep0 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep1 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep2 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep3 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep4 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep5 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep6 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep7 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep8 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep9 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+XMrep10 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
 XCgate VGATE VSS cap_cmim w=10u l=10u ; 150 fF takes the dip's charge and still wakes within 7 ns
 XMoff VGATE BIAS_OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; power-down pull-down, small for leakage
 * The gate resistors trade the common-mode recovery after a carrier edge against their
@@ -31,64 +43,36 @@ XSn2a SEL2 DL2 SN2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static gate, minimum s
 XSn2b SN2 BIAS_ON VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static gate, minimum size
 
 * DETECTOR
-* Each side is 28 RF units of 2 um, each its own instance, so every unit draws its own
+* Each side is 14 RF units of 4 um, each its own instance, so every unit draws its own
 * mismatch and carries the RF model's 40 ohm gate resistance in parallel with the others.
-XMp0 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMp1 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMp2 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMp3 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMp4 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMp5 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMp6 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMp7 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMp8 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMp9 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMp10 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMp11 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMp12 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMp13 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMp14 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMp15 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMp16 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMp17 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMp18 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMp19 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMp20 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMp21 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMp22 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMp23 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMp24 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMp25 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMp26 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMp27 TAP RFP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMn0 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMn1 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMn2 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMn3 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMn4 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMn5 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMn6 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMn7 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMn8 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMn9 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMn10 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMn11 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMn12 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMn13 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMn14 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMn15 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMn16 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMn17 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMn18 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMn19 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMn20 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMn21 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMn22 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMn23 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMn24 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMn25 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMn26 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
-XMn27 TAP RFN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp0 TAP RFP VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp1 TAP RFP VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp2 TAP RFP VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp3 TAP RFP VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp4 TAP RFP VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp5 TAP RFP VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp6 TAP RFP VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp7 TAP RFP VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp8 TAP RFP VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp9 TAP RFP VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp10 TAP RFP VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp11 TAP RFP VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp12 TAP RFP VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMp13 TAP RFP VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn0 TAP RFN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn1 TAP RFN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn2 TAP RFN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn3 TAP RFN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn4 TAP RFN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn5 TAP RFN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn6 TAP RFN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn7 TAP RFN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn8 TAP RFN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn9 TAP RFN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn10 TAP RFN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn11 TAP RFN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn12 TAP RFN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
+XMn13 TAP RFN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
 XMc DOUT VCAS TAP VSS sg13_lv_nmos w=6u l=0.13u ng=2 ; about 32 uA/um, narrow for a small DOUT node
 * LOAD
 * The base load is rppd, so the drop is the replica-set current times a resistor and holds over
@@ -100,68 +84,37 @@ XL2 DOUT SEL1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; binary leg 2x
 XL3 DOUT SEL2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ; binary leg 4x
 
 * DUMMY
-XDp0 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp0
-XDp1 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp1
-XDp2 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp2
-XDp3 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp3
-XDp4 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp4
-XDp5 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp5
-XDp6 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp6
-XDp7 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp7
-XDp8 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp8
-XDp9 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp9
-XDp10 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp10
-XDp11 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp11
-XDp12 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp12
-XDp13 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp13
-XDp14 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp14
-XDp15 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp15
-XDp16 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp16
-XDp17 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp17
-XDp18 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp18
-XDp19 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp19
-XDp20 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp20
-XDp21 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp21
-XDp22 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp22
-XDp23 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp23
-XDp24 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp24
-XDp25 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp25
-XDp26 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp26
-XDp27 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMp27
-XDn0 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn0
-XDn1 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn1
-XDn2 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn2
-XDn3 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn3
-XDn4 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn4
-XDn5 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn5
-XDn6 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn6
-XDn7 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn7
-XDn8 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn8
-XDn9 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn9
-XDn10 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn10
-XDn11 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn11
-XDn12 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn12
-XDn13 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn13
-XDn14 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn14
-XDn15 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn15
-XDn16 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn16
-XDn17 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn17
-XDn18 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn18
-XDn19 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn19
-XDn20 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn20
-XDn21 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn21
-XDn22 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn22
-XDn23 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn23
-XDn24 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn24
-XDn25 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn25
-XDn26 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn26
-XDn27 TAPREF VGATE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1 ; copy of XMn27
+XDp0 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMp0
+XDp1 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMp1
+XDp2 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMp2
+XDp3 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMp3
+XDp4 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMp4
+XDp5 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMp5
+XDp6 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMp6
+XDp7 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMp7
+XDp8 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMp8
+XDp9 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMp9
+XDp10 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMp10
+XDp11 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMp11
+XDp12 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMp12
+XDp13 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMp13
+XDn0 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMn0
+XDn1 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMn1
+XDn2 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMn2
+XDn3 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMn3
+XDn4 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMn4
+XDn5 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMn5
+XDn6 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMn6
+XDn7 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMn7
+XDn8 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMn8
+XDn9 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMn9
+XDn10 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMn10
+XDn11 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMn11
+XDn12 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMn12
+XDn13 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMn13
 XDc DREF VCAS TAPREF VSS sg13_lv_nmos w=6u l=0.13u ng=2 ; copy of XMc
 XDR0 VDD DREF VSS rppd w=2u l=9.2u ; copy of XMR0
 XDL1 DREF SEL0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; copy of XL1
 XDL2 DREF SEL1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; copy of XL2
 XDL3 DREF SEL2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ; copy of XL3
-* DREF is held still against gain1's tail, which moves with DOUT and couples in through the
-* pair's gate capacitance.
-XCref DREF VSS cap_cmim w=18u l=18u ; 0.5 pF, 0.6 ns with the load
 .ends
