@@ -10,8 +10,9 @@ RTL := rtl/wairx_seq.sv rtl/wairx_seq_cosim.sv
 .PHONY: all rtl test seq-test chain sim budget design mismatch crossings signoff clean
 
 # Design benches, config:bench, each run at the corners below one after another
-DESIGN_BENCHES := det:det det:det_ac det:det_pd det:det_cap gain:stage gain:limiter \
-                  loop:bias loop:loop_range
+DESIGN_BENCHES := det:det det:det_wake det:det_ac det:det_pd det:det_cap \
+                  gain:stage gain:limiter gain:amp_chain gain:amp_signal gain:bandwidth \
+                  loop:bias loop:loop_parts loop:loop_range loop:loop_wake
 DESIGN_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
 
 # Offset under mismatch away from tt: the weakest loop gain and the coldest slow corner
@@ -49,12 +50,17 @@ chain: rtl
 sim: rtl
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# Each line is one bench at one corner, with every figure its deck printed.
 design:
-	mkdir -p build
+	mkdir -p build/design
 	for item in $(DESIGN_BENCHES); do \
+	    config=$${item%%:*}; bench=$${item#*:}; \
 	    for corner in $(DESIGN_CORNERS); do \
-	        $(SIGNOFF) sim design/$${item%%:*}.toml $${item#*:} --corner $$corner \
-	            --out build/design/$${item%%:*}.$${item#*:}.$$corner | sed -n 1p || true; \
+	        out=build/design/$$config.$$bench.$$corner; \
+	        $(SIGNOFF) sim design/$$config.toml $$bench --corner $$corner --out $$out > $$out.txt 2>&1 || true; \
+	        echo "$$bench $$corner: $$(grep -hE '^[a-z_0-9]+ = ' $$out/spec/$$bench/$$corner/run.log 2>/dev/null | \
+	            awk '{printf "%s=%.4g ", $$1, $$3}')"; \
+	        grep -hE 'runs failed|not measured|gave no value' $$out.txt || true; \
 	    done; \
 	done | tee build/design.log
 	! grep -Eq 'runs failed|not measured|gave no value' build/design.log

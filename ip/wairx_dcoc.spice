@@ -6,8 +6,8 @@ XRISN SENN SGN VSS rppd w=0.5u l=5u ; matched to XRISP
 
 * SENSE STAGE
 * The PMOS sources run close to triode, so their output resistance, and with it
-* the stage gain, rises with temperature. That offsets most of the stages' gain
-* loss when hot and holds the loop gain within 30 to 60 over the corners.
+* the stage gain, rises with temperature. That offsets part of the stages' gain
+* loss when hot.
 XSHEAD SVDD BIAS_OFF VDD VDD sg13_lv_pmos w=12u l=0.26u ng=2 ; 6 nA off, about 25 mV at both stages' 65 uA
 XRSP SVDD SOP VSS rppd w=0.5u l=96u ; 50 kohm, sets the output common mode
 XRSN SVDD SON VSS rppd w=0.5u l=96u ; matched to XRSP
@@ -29,13 +29,13 @@ XGAN GOP SON GTAIL VSS sg13_lv_nmos w=4u l=0.26u ng=1 ; matched to XGAP
 XGTAIL GTAIL VBN VSS VSS sg13_lv_nmos w=2u l=0.26u ; 50 uA from VBN
 
 * FILTER
-* FAST shorts only XRFP, so the fast pole is set by the fixed 15 kohm in series
+* FAST shorts only XRFP, so the fast pole is set by the fixed 85 kohm in series
 * with the sense output rather than by that output alone, which moves more
 * over the corners.
-XRAP GOP SFP VSS rppd w=0.5u l=192u ; 100 kohm, fast pole near 0.2 MHz at tt
-XRAN GON SFN VSS rppd w=0.5u l=192u ; matched to XRAP
-XRFP SFP FP VSS rppd w=0.5u l=1060u ; 550 kohm, slow pole near 25 kHz at tt
-XRFN SFN FN VSS rppd w=0.5u l=1060u ; matched to XRFP
+XRAP GOP SFP VSS rppd w=0.5u l=163u ; 85 kohm, fast pole near 0.2 MHz at tt
+XRAN GON SFN VSS rppd w=0.5u l=163u ; matched to XRAP
+XRFP SFP FP VSS rppd w=0.5u l=1085u ; 565 kohm, slow pole near 25 kHz at tt
+XRFN SFN FN VSS rppd w=0.5u l=1085u ; matched to XRFP
 XCF FP FN cap_cmim w=58u l=58u ; 5 pF differential
 XFSWNP SFP FAST FP VSS sg13_lv_nmos w=4u l=0.13u ; transmission gate across XRFP
 XFSWPP SFP FASTB FP VDD sg13_lv_pmos w=10u l=0.13u ng=2 ; carries the switch at ss_cold
