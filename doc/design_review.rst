@@ -5,9 +5,10 @@ The plan was reviewed before any sizing by reviewers who had only the
 specification, the plan, the locked limits and the reference paper. Each
 finding came with a failing case worked by hand from the kit's device points,
 and the figures in that column are from those hand calculations, not from
-simulation. A second reading of the plan added the cases C1 to C3. We fixed
-the plan for every finding, and the table names the test or run that now
-covers it. Figures in the fix column name the bench that gave them, on the
+simulation. A second reading of the plan added the cases C1 to C3. The first
+transistor cut was then read as netlists and waveforms, and the revised plan
+reviewed again, which gave V1 to V11. We fixed the plan for every finding, and
+the table names the test or run that now covers it. Figures in the fix column name the bench that gave them, on the
 schematic.
 
 .. list-table::
@@ -141,3 +142,97 @@ schematic.
      - The interface states that balanced OOK data must be present from
        BIAS_ON until READY.
      - README, interface table. No bench covers a late burst.
+   * - V1
+     - The chain gives 22 to 61 mV per pin against 400 mV; S 18.5 mV, k 0.68,
+       A 8.0 and G 0.55 predict 55 mV at tt, and gain4 never limits.
+     - high
+     - The gain product S k A G budgeted at every corner. As built: S 27 to
+       41 mV, k 0.70 to 0.80, A 10.9 to 20.2, G 0.47 to 0.67 (design benches,
+       schematic). The swing row stays open; see ``doc/failures.md``
+       (swing, attempt 1).
+     - Chain ``swing_mv`` at every corner; ``make design`` (S, k, A, G,
+       driven swing).
+   * - V2
+     - The gate common mode dips 3.3 mV at a carrier edge and recovers over
+       about 2 ns; DREF moves 2 mV for about 1 ns; 68% of S arrives in a bit.
+     - high
+     - Gate resistors 0.7 kohm and a 75 uA replica: the common mode is still
+       1.2 to 1.7 mV low 200 ps after the edge, and k is 0.70 to 0.80. DREF
+       moves 3 to 4 mV for about 100 ps; a capacitor that slowed it lowered
+       k, so none is fitted. Open.
+     - ``design/det.sp`` (``k_one``, ``k_zero``, ``cm_err_mv``,
+       ``dref_move_mv``); chain ``wake_ns``.
+   * - V3
+     - 25 RF units as one instance with m draw one mismatch, overstating the
+       detector-to-dummy offset about fivefold; the loop's range and its
+       loading of gain1 were sized from it.
+     - high
+     - Every RF unit of the detector, dummy and replica is its own instance
+       (14 units of 4 um a side). The detector-to-dummy offset is 6.5 mV
+       sigma at tt over 60 samples. The feedback pair adds 13.7 fF to each
+       of gain1's outputs and covers at least +-61 mV at gain1's input.
+     - Offset row (60 samples); ``design/amp_signal.sp`` (``loop_cap_ff``,
+       ``loop_range_mv``).
+   * - V4
+     - The buffer's tails leave saturation at the ss corners; 10.3 mA and
+       354 mV per pin driven hard at ss_hot.
+     - high
+     - 16 mA with 0.15 um pairs: 419 mV driven hard at ss_hot and 466 to
+       567 mV elsewhere. The tails still leave saturation when driven hard at
+       the ss corners; the remaining 21 mV at ss_hot is open.
+     - ``design/limiter.sp`` (``buffer_swing_mv``, ``buffer_tail_ma``) at
+       every corner.
+   * - V5
+     - A chain run costs 25 to 40 CPU-minutes, six run in CI, and a 2-core
+       machine would not finish in 120 minutes.
+     - medium
+     - The chain's step ceiling, trtol, bit clock and calibration were cut
+       (27 CPU-minutes on the first cut's circuit at tt). Per-unit RF
+       instances raised it again; the cost of each run is printed by CI and
+       stands in the README. The 15-minute target is not met.
+     - ``.ci/run`` prints each chain run's ``cpu_min`` and its wall time.
+   * - V6
+     - The bandwidth row reads 3.37 to 3.79 GHz with stages at 8 to 10 GHz.
+     - medium
+     - Stages tapered at 25 to 30 uA/um, 4 to 7 GHz each in place, the
+       margin traded for gain: the row reads 3.18 to 3.42 GHz.
+     - Bandwidth row at every corner; ``design/amp_chain.sp``.
+   * - V7
+     - A larger drop does not buy step: S times the pole is fixed by the
+       rectified current over the node capacitance.
+     - high
+     - gain1 cut to a 12 um pair (19 fF), a narrower cascode and an rppd
+       base load: DOUT near 38 fF, S times the pole 98 to 120 mV GHz against 132.
+       Open.
+     - ``design/det.sp`` (``step_pole_mv_ghz``), ``design/det_cap.sp``.
+   * - V8
+     - Isolated bits lie only (k - 0.5) S from the centred threshold.
+     - medium
+     - k defined one bit after a carrier edge on isolated bits and printed
+       for both polarities; it is 0.70 to 0.80, below the 0.9 budget.
+     - ``design/det.sp``; chain ``eye_mv`` and ``errors``.
+   * - V9
+     - gain1 to gain3 cannot give 12 within the bandwidth, so the product
+       must come from the detector and the buffer too.
+     - high
+     - A of the four stages is 10.9 to 20.2 (ff_hot short of 12). The swing
+       row at the hot corners is at risk as stated.
+     - ``design/amp_chain.sp`` (``a_gain``); chain ``swing_mv`` at ss_hot.
+   * - V10
+     - The triode load's drop moves twofold over corners.
+     - medium
+     - An rppd base load with a replica-set current: the drop is 188 to
+       224 mV (mean 213 mV, -12% to +5%). The DL bits switch triode PMOS
+       legs across it.
+     - ``design/det.sp`` (``drop_mv``); ``design/amp_signal.sp`` (tail
+       drains).
+   * - V11
+     - Higher stage gain raises the loop gain: at ff_cold T would reach 86
+       to 113 and break the droop and phase-margin limits.
+     - high
+     - The loop gain was raised on purpose to 82 to 202 for the offset row,
+       and the filter resistors scaled so that T times the slow pole stays
+       at 1.9 to 4.5 MHz and the fast crossover at 13 to 30 MHz, with 67
+       degrees or more in both modes.
+     - Rows loop_pm_fast, loop_pm_slow and slow_pole at every corner;
+       ``design/loop_parts.sp``; ``design/loop_wake.sp``.

@@ -11,7 +11,7 @@ wairx is the envelope detector and limiting amplifier of a 50 GHz on-off-keying 
  CLK -> NAND2(EN) -> [seq] -> BIAS_ON, FAST (kit buffers), READY
 ```
 
-The detector and its dummy are one cell, so the dummy that sets the amplifier's reference matches the detector. Gain1 to gain3 are linear stages with rppd loads and cross-coupled cap_cmim; gain4 limits and drives an fT-doubler buffer with open drains. The offset loop senses at the buffer input and injects at gain1's outputs through a feedback pair whose standing current comes from PMOS sources, so it neither loads the detector nor takes gain1's load current. The sequencer starts the bias, holds the loop's fast pole for HOLD clock cycles and then raises READY.
+The detector and its dummy are one cell, so the dummy that sets the amplifier's reference matches the detector unit for unit. Each side of the push-push pair is 14 RF units of 4 um, each its own instance, over an NMOS cascode and an rppd load across which the DL bits switch triode PMOS legs. Gain1 to gain3 are linear stages with rppd loads and cross-coupled cap_cmim, tapered toward the buffer. Gain1 is a 12 um pair, because it is the detector's load. Gain4 limits at about +-0.5 V and drives an fT-doubler buffer with open drains. The offset loop senses at the buffer input through two gain stages and injects at gain1's outputs through a small feedback pair whose standing current comes from PMOS sources. The sequencer starts the bias, holds the loop's fast pole for HOLD clock cycles and then raises READY.
 
 ## Results
 

@@ -1,8 +1,43 @@
 # Design failures
 
-Each entry is a failure met while building the first transistor cut, with its cause and the fix. Every figure is from the schematic. Detector figures come from `design/det.sp` and `design/det_ac.sp`, stage and buffer figures from `design/stage.sp` and `design/limiter.sp`, bias figures from `design/bias.sp`, loop figures from `bench/loop.sp`, bandwidth figures from `bench/bandwidth.sp`, and chain figures from `bench/chain.sp`, each run with `signoff sim` at the corner named.
+Each entry is a failure met while building the transistor chain, with its cause and the fix. The first sections cover the redesign of the gain product (detector step, stage gain and buffer gain); the later ones the first cut. Every figure is from the schematic. Detector figures come from `design/det.sp` and `design/det_ac.sp`, stage and buffer figures from `design/stage.sp` and `design/limiter.sp`, bias figures from `design/bias.sp`, loop figures from `bench/loop.sp`, bandwidth figures from `bench/bandwidth.sp`, and chain figures from `bench/chain.sp`, each run with `signoff sim` at the corner named.
 
-## Detector
+## Redesign of the gain product
+
+Figures in this section come from the design benches named, run with `signoff sim` on the schematic at the corner named.
+
+### Detector
+
+- **The load was turned into a plain resistor.** An rppd load holds the drop over the MOS corners without a servo, but the specification sets a triode PMOS load switched by the three DL bits. Fix: the base load is rppd (1.2 kohm, 0.22 V of drop held within -12% to +5% over the corners) and the DL bits switch triode PMOS legs across it, with code 000 (every leg off) the most sensitive. The benches now drive 000; the first cut's benches drove 011 while the README named 000.
+- **Step 27 to 41 mV and S times the pole 98 to 120 mV GHz, against 40 mV and 132 mV GHz.** The rectified current is about 29 uA at tt, and a 0.22 V drop needs a rectified-to-DC ratio of 0.16 that the pair reaches only near weak inversion. With the DOUT node at about 38 fF (gain1 19 fF, the detector 13 fF, wire 6 fF) the pole is 2.9 to 3.7 GHz. Not fixed; recorded against the swing row.
+- **k stuck at 0.70 to 0.80 against 0.9.** The gate common mode dips 2.0 to 2.9 mV at a carrier edge and is still 1.2 to 1.7 mV low 200 ps later, which moves the pair's DC current by several percent of the rectified current. Lower gate resistors (2.7 kohm to 0.7 kohm) raised k from 0.68 to about 0.75 for 5% less gate swing. A 1 pF gate-bias capacitor lowered k to 0.71, because the dip recovers through the replica's 1/gm, and doubling the replica lowered the pair current. Not fixed.
+- **A 0.5 pF capacitor on DREF lowered k from 0.75 to 0.65.** It cut DREF's movement from 3.8 to 1.7 mV but stretched it over 0.6 ns, well into the bit. Fix: removed; DREF moves 3 to 4 mV for about 100 ps, and no fix that keeps DREF still within the bit was found.
+- **Per-unit instances doubled the chain's cost.** 28 units of 2 um a side, each its own instance as mismatch requires, with 56 dummy and 22 replica units, made 134 RF instances where the first cut had six. Fix: 14 units of 4 um a side (67 RF instances, step 34.5 mV at tt against 34.9). Units of 8 um cut the gate swing from 92 to 84 mV and the step to 28 mV, so they were not kept.
+- **The quasi-static model on the dummy and replica units** cut the transient's cost by a third and gives the same operating point, but moved the detected step by 6% (a 36 ns chain run at tt, reltol 1e-3), because those gates carry the carrier's ripple through the gate-bias line. Not kept.
+
+### Gain stages and buffer
+
+- **A taper at 25 uA/um** raised A but cut the bandwidth row to 2.0 to 2.4 GHz. Fix: 25 to 30 uA/um in gain2 to gain4, pairs tapered by about 1.43, cross-coupled capacitors at 1.25 fF per um of pair.
+- **Cross-coupled capacitors above 1.25 fF per um** peaked the chain by 2 to 4 dB at ss_cold, where the stage gain is highest.
+- **A at ff_hot 10.9 against 12.** gm/ID falls by about 15% at 85 C with the tail currents fixed by IBIAS. Not fixed; a tail current that rises with temperature is the remedy.
+- **A buffer gain of 0.81 (120 um pairs, 21 mA) failed the offset row (3 sigma 24.8 to 30.2 mV).** The buffer is outside the offset loop, and its pairs alone give 5.8 mV sigma at the pins (a 60-sample run of the buffer with its inputs tied). At a fixed gate length and current that offset does not fall with width, because gm rises as the mismatch falls. Fix: 70 um pairs at 0.15 um and 16 mA, 4.3 mV sigma alone, gain 0.47 to 0.67, driven swing 419 to 567 mV. The offset row is met at -19.1 mV. G of at least 1.0 is given up for it.
+- **Wider inner pairs of the fT doubler (240 um)** lowered the gain and the driven swing at ff_hot to 398 mV. **Tails at 0.13 um** halved their current at the same gate voltage. Neither was kept, and the buffer's tails stay out of saturation at the ss corners with the pairs driven hard.
+
+### Offset loop
+
+- **Loop gain 14 to 33 after the stage gains rose, a spread of 2.3 over the corners.** Fix: 0.25 kohm of source degeneration and longer PMOS sources, whose output resistance rises with temperature, brought it to 30 to 54 with one sense stage.
+- **That loop gain left 3.2 mV sigma at the buffer input**, from the detector-to-dummy and gain1 offsets times A/T. Fix: a second sense stage raises T to 82 to 202, and the filter resistors are scaled by the same factor, so the crossovers stay at 13 to 30 MHz (fast) and 1.9 to 4.5 MHz (slow). The buffer input offset fell to 1.9 mV sigma. A second stage with 8 um pairs put a pole near 100 MHz and the fast phase margin fell to 37 degrees; 4 um pairs at 0.26 um fixed it (67 degrees or more).
+- **A 70 kohm sense load** raised T but lost the temperature compensation (24 to 84) and one sample saturated the sense stage. Not kept.
+
+### Chain bench
+
+- **The chain transient stopped at its first step** ("timestep too small" on the bench supply VBENCH) with the redesigned blocks at tt. Fix: the bench supply feeds the IBIAS mirror's diode through 10 ohm; the chain then starts at every corner and at 10 Gb/s.
+- **The calibration period began while the bias was settling.** The bias lines settle 21 to 24 ns after EN, and the period started at 26 ns. Fix: the calibration period now runs from 34 to 59.4 ns and the measured wake starts at 69.4 ns, at the same phase to CLK.
+- **reltol of 1e-3 in the chain** cut the cost of a 36 ns run at tt by more than half (9.2 against 20.5 CPU-minutes) but moved the delivered power by 8% against 1e-4. Not kept.
+
+## First cut
+
+### Detector
 
 - **Step far below budget (6 to 14 mV against 45 mV).** The RF gate model of sg13_lv_nmos gives the pair a series resistance of about 13.5 ohm with 42 fF (a Q of about 6 at 50 GHz), so the bench balun delivers 90 to 106 mV differential to the gates rather than the 140 to 173 mV of a lossless load. At 10 uA/um the pair's current rose only 6 to 9%. Fix so far: the pair moved to 2 to 3 uA/um (moderate inversion), which doubled the step to 12 to 31 mV. The step is now bounded by the output pole at ss_hot, and the row that needs it (swing) stays pending.
 - **One multi-finger instance gave 54 mV at the gates.** The RF model adds a fixed gate resistance to each instance whatever its width. Fix: the pair is 25 parallel units a side.
@@ -12,7 +47,7 @@ Each entry is a failure met while building the first transistor cut, with its ca
 - **A source-follower replica loop failed at ss_cold.** The follower's Vgs with body effect pushed the replica drain to 1.07 V and the pair fell to 0.24 uA/um. Fix: dropped in favour of the diode stack.
 - **0.87 GHz output pole at ss_hot with a 2.8 um load leg.** The triode leg is near saturation there and its incremental resistance is 1.35 times the DC value. Fix: 5 um leg and smaller DL legs (0.2, 0.4, 0.8 um).
 
-## Gain stages and buffer
+### Gain stages and buffer
 
 - **A 120 um PMOS header dropped 106 mV.** A triode sg13_lv_pmos at l = 0.26 um needs 4 to 5.5 kohm um. Fix: 480 um, the most the leakage budget allows, still 21 to 34 mV.
 - **Cross-coupled capacitors judged on a lone stage.** On one stage with its next stage as load, a capacitor larger than about 0.7 Cgd lowered the bandwidth, so the first cut kept them small. In the chain each stage's capacitors also unload the stage ahead, and the bandwidth row rose from 2.73 to 3.37 GHz at its worst corner when they grew to about three times Cgd (45 fF on gain2 and gain3, 37 fF on gain4), with no peaking. Fix: sized on the chain's bandwidth bench, not on the lone stage.
@@ -21,7 +56,7 @@ Each entry is a failure met while building the first transistor cut, with its ca
 - **The buffer leaked 2.6 uA at ff_hot.** gain4's outputs stayed high in power-down, so the buffer pairs sat on over their off tails. Fix: small NMOS clamps pull every stage output to VSS in power-down (0.60 uA now).
 - **Buffer tails near triode at ss with gain4 switched.** Each inner device carries the whole tail with its gate at the input common mode. Wider inner devices raised the swing by 19 mV but the leakage by 0.2 uA, so they stayed at 70 um.
 
-## Bias and offset loop
+### Bias and offset loop
 
 - **The 100 uA reference diode settled the 9 pF VBN line in about 10 ns a time constant.** Fix: the line has its own diode at 2.5 times the current and a start-up kicker.
 - **VBN drifted by up to 28 mV from the reference over corners** through channel-length modulation of the copies that feed it. Fix: a slow servo with a trim PMOS.
@@ -30,7 +65,7 @@ Each entry is a failure met while building the first transistor cut, with its ca
 - **First slow pole at 37 kHz** from miscounted rppd squares. Fix: the length was corrected.
 - **Resistor-loaded sense stage gave a loop gain of 10.** Fix: PMOS sources from VBP carry most of the sense current.
 
-## Sequencer and benches
+### Sequencer and benches
 
 - **FAST lasted half of HOLD through d_cosim.** Each input change reaches the Verilog through an unknown value, and 0 to X to 1 counts as two rising edges. Fix: the co-simulation shell passes only settled ones to the sequencer, and `tests/cosim.test` runs five hold codes through ngspice.
 - **The chain run lost its sequencer after `reset`.** An Icarus co-simulation cannot be run twice in one ngspice process, so the second transient ran with no sequencer. Fix: the calibration stops the transient at 34 ns, sets the generator and resumes; EN sleeps the part and wakes it again for the measured run.
