@@ -9,11 +9,11 @@ wairx chain: 50 GHz OOK PRBS7 through the whole receiver
 .csparam bit_rate={bitrate}
 
 * TIMELINE
-* EN wakes the part for the carrier calibration, sleeps it at 59.4 ns and wakes
-* it again at 69.4 ns for the measured run, which ends at 204.4 ns. The second
+* EN wakes the part for the carrier calibration, sleeps it at 47.4 ns and wakes
+* it again at 57.4 ns for the measured run, which ends at 192.4 ns. The second
 * wake keeps its phase to CLK (0.7 ns after a rising edge), so the synchroniser
 * sees it as before.
-.param t_wake=69.4n
+.param t_wake=57.4n
 .param t_ones={t_wake+53.4n}          ; first of the run of seven ones
 .param t_pattern={t_ones-(126+127*floor((t_ones-126/bitrate-2n)*bitrate/127))/bitrate}
 
@@ -28,7 +28,7 @@ XIBIAS vdd vbench ibias bench_ibias
 * CLOCK, ENABLE AND STATIC PINS
 VCLK clkin 0 pulse(0 {vdd} 0.7n 50p 50p 1.95n 4n)
 RCLK clkin clk 50
-VEN enin 0 pwl(0 0 2n 0 2.05n {vdd} 59.4n {vdd} 59.45n 0 69.4n 0 69.45n {vdd})
+VEN enin 0 pwl(0 0 2n 0 2.05n {vdd} 47.4n {vdd} 47.45n 0 57.4n 0 57.45n {vdd})
 REN enin en 50
 VHIGH high 0 {vdd}
 RDL0 0 dl0 1k
@@ -42,9 +42,9 @@ RH0 0 hold0 1k
 
 * PRBS7 DATA, x^7 + x^6 + 1
 * The pattern starts from all ones at t_pattern, whole PRBS periods before its
-* run of seven ones at t_ones and as early after 2 ns as that allows: 21.4 ns at
-* 5 Gb/s. The ones then last from 122.8 to 124.2 ns, and FAST, which falls at
-* 123.9 ns after the second wake, leaves the fast pole in the sixth of them.
+* run of seven ones at t_ones and as early after 2 ns as that allows: 9.4 ns at
+* 5 Gb/s. The ones then last from 110.8 to 112.2 ns, and FAST, which falls at
+* 111.9 ns after the second wake, leaves the fast pole in the sixth of them.
 * The bit clock is a NAND ring in the event domain, started once by VGO, so
 * that no analog clock edge breaks the time step every half bit. Its first
 * rising edge falls 2 ps after t_pattern, as the bridged pulse source's did.
@@ -100,19 +100,21 @@ save v(outp) v(outn) v(en) v(data) v(prim) i(vprobe) v(vdd) v(vterm) i(vvdd) i(v
 set xtrtol=2
 
 * CALIBRATION, BIASED
-* The run stops at 59.4 ns to set the generator from the power over the middle
-* half of the "1" bits of the PRBS period that ends there, the measure the post
-* script applies to the last period. At 5 Gb/s that period starts at 34 ns,
-* about 32 ns after EN, when the bias lines (about 24 ns after EN at every
-* corner) and the detector's input behind them have settled.
+* The run stops at 47.4 ns to set the generator from the power over the middle
+* half of the "1" bits of the 63 bits that end there, the measure the post
+* script applies to the last whole period. At 5 Gb/s those bits start at
+* 34.8 ns, about 33 ns after EN, when the bias lines (about 24 ns after EN at
+* every corner) and the detector's input behind them have settled. Half a
+* period saves a tenth of the run; the power of a "1" hardly depends on the
+* bits around it, because the balun's time constants are a few picoseconds.
 * A reset would reload the sequencer's co-simulation, which cannot run twice in
 * one process.
-stop when time > 59.4n
-tran 1p 204.4n 0 5p
+stop when time > 47.4n
+tran 1p 192.4n 0 5p
 linearize v(prim) i(vprobe) v(data)
 let pin = v(prim)*i(vprobe)
 let bit_phase = time*bit_rate - floor(time*bit_rate)
-let in_period = (time ge 59.4e-9 - 127/bit_rate)*(time le 59.4e-9)
+let in_period = (time ge 47.4e-9 - 63/bit_rate)*(time le 47.4e-9)
 let in_window = in_period*(bit_phase ge 0.25)*(bit_phase le 0.75)*(v(data) gt 0.99)
 let pcal = mean(pin*in_window)/mean(in_window)
 if pcal <= 0
@@ -130,7 +132,7 @@ resume
 meas tran fast_fall when v(xdut.xcore.fast)=0.6 fall=last
 let fast_fall_ns = fast_fall*1e9
 echo "fast_fall_ns = $&fast_fall_ns"
-echo "t_start=64e-9" > chain.par
+echo "t_start=52e-9" > chain.par
 let pin = v(prim)*i(vprobe)
 let psup = -v(vdd)*i(vvdd)-v(vterm)*i(vvterm)
 linearize v(outp) v(outn) v(en) v(data) pin psup

@@ -2,18 +2,21 @@
 
 * GATE BIAS
 XMsrc VGATE VBP VDD VDD sg13_lv_pmos w=12u l=0.26u ng=1 ; 75 uA from the VBP line, the replica's current
-* Replica units at the pair's density set VGATE, each its own instance like the pair.
-XMrep0 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep1 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep2 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep3 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep4 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep5 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep6 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep7 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep8 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep9 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
-XMrep10 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; pair unit, 1.7 uA/um like the pair
+* Replica units at the pair's density set VGATE, each its own instance like the pair. They
+* and the dummy carry no carrier, so they take the quasi-static model: the step, k and DREF's
+* movement agree with the RF model within 0.3% (design/det.sp at tt and ss_hot), and the
+* chain runs about a third faster.
+XMrep0 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; pair unit, 1.7 uA/um like the pair
+XMrep1 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; pair unit, 1.7 uA/um like the pair
+XMrep2 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; pair unit, 1.7 uA/um like the pair
+XMrep3 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; pair unit, 1.7 uA/um like the pair
+XMrep4 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; pair unit, 1.7 uA/um like the pair
+XMrep5 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; pair unit, 1.7 uA/um like the pair
+XMrep6 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; pair unit, 1.7 uA/um like the pair
+XMrep7 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; pair unit, 1.7 uA/um like the pair
+XMrep8 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; pair unit, 1.7 uA/um like the pair
+XMrep9 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; pair unit, 1.7 uA/um like the pair
+XMrep10 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; pair unit, 1.7 uA/um like the pair
 XCgate VGATE VSS cap_cmim w=10u l=10u ; 150 fF takes the dip's charge and still wakes within 7 ns
 XMoff VGATE BIAS_OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; power-down pull-down, small for leakage
 * The gate resistors trade the common-mode recovery after a carrier edge against their
@@ -84,34 +87,34 @@ XL2 DOUT SEL1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; binary leg 2x
 XL3 DOUT SEL2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ; binary leg 4x
 
 * DUMMY
-XDp0 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMp0
-XDp1 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMp1
-XDp2 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMp2
-XDp3 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMp3
-XDp4 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMp4
-XDp5 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMp5
-XDp6 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMp6
-XDp7 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMp7
-XDp8 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMp8
-XDp9 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMp9
-XDp10 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMp10
-XDp11 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMp11
-XDp12 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMp12
-XDp13 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMp13
-XDn0 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMn0
-XDn1 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMn1
-XDn2 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMn2
-XDn3 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMn3
-XDn4 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMn4
-XDn5 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMn5
-XDn6 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMn6
-XDn7 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMn7
-XDn8 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMn8
-XDn9 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMn9
-XDn10 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMn10
-XDn11 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMn11
-XDn12 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMn12
-XDn13 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; copy of XMn13
+XDp0 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp0
+XDp1 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp1
+XDp2 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp2
+XDp3 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp3
+XDp4 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp4
+XDp5 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp5
+XDp6 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp6
+XDp7 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp7
+XDp8 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp8
+XDp9 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp9
+XDp10 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp10
+XDp11 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp11
+XDp12 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp12
+XDp13 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp13
+XDn0 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn0
+XDn1 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn1
+XDn2 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn2
+XDn3 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn3
+XDn4 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn4
+XDn5 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn5
+XDn6 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn6
+XDn7 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn7
+XDn8 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn8
+XDn9 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn9
+XDn10 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn10
+XDn11 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn11
+XDn12 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn12
+XDn13 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn13
 XDc DREF VCAS TAPREF VSS sg13_lv_nmos w=6u l=0.13u ng=2 ; copy of XMc
 XDR0 VDD DREF VSS rppd w=2u l=9.2u ; copy of XMR0
 XDL1 DREF SEL0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; copy of XL1

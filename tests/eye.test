@@ -197,20 +197,20 @@ test eye-start-while-high {a t_start inside the EN pulse fails} -body {
 } -returnCodes error -match glob -result "*EN is high*"
 
 # CHAIN TIMELINE
-# Calibration wake from 2 to 59.4 ns, measured wake at 69.4 ns, run to 204.4 ns:
-# errors count from 169.4 ns, and the wake is taken from the second EN.
-set timeline {stop 204.4e-9 t_en 69.4e-9 en_pulse {2e-9 59.4e-9} wake 107.45e-9}
+# Calibration wake from 2 to 47.4 ns, measured wake at 57.4 ns, run to 192.4 ns:
+# errors count from 157.4 ns, and the wake is taken from the second EN.
+set timeline {stop 192.4e-9 t_en 57.4e-9 en_pulse {2e-9 47.4e-9} wake 95.45e-9}
 
 test eye-timeline-wake {the wake runs from the second EN} -body {
-    near [run timeline.dat $timeline {t_start=64e-9}] wake_ns 38.2 0.01
+    near [run timeline.dat $timeline {t_start=52e-9}] wake_ns 38.2 0.01
 } -result ok
 
-test eye-timeline-early-error {a wrong bit at 158 ns, before EN + 100 ns, is not counted} -body {
-    dict get [run timeline_early.dat [dict merge $timeline {flip_at {158.1e-9}}] {t_start=64e-9}] errors
+test eye-timeline-early-error {a wrong bit at 146 ns, before EN + 100 ns, is not counted} -body {
+    dict get [run timeline_early.dat [dict merge $timeline {flip_at {146.1e-9}}] {t_start=52e-9}] errors
 } -result 0
 
-test eye-timeline-late-error {a wrong bit at 178 ns is counted} -body {
-    dict get [run timeline_late.dat [dict merge $timeline {flip_at {178.1e-9}}] {t_start=64e-9}] errors
+test eye-timeline-late-error {a wrong bit at 166 ns is counted} -body {
+    dict get [run timeline_late.dat [dict merge $timeline {flip_at {166.1e-9}}] {t_start=52e-9}] errors
 } -result 1
 
 # EDGES AND BAD INPUT

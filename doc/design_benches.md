@@ -103,7 +103,7 @@ The wake bench drives gain1 from a stand-in of the detector (a 35 mV step throug
 | Window offset just after FAST falls (% of swing) | -23.4 | -23.9 | -28.1 | -18.2 | -20.4 |
 | Worst window after the switch (% of swing) | -23.5 | -24.5 | -28.2 | -18.2 | -20.5 |
 
-The plan's budget is 5%. With the single-stage sense (T of 30 to 54) the same bench gave 4.0 to 6.5% at tt, ss_hot, ff_cold and ff_hot. The second stage saturates on the data during the hold, so the loop's correction over a run of ones no longer scales with the error, and the residue grew fourfold. This is open and is recorded against the wake row in `doc/failures.md`.
+The plan's budget is 5%. With the single-stage sense (T of 30 to 54) and the buffer of gain 0.81 the same bench gave 4.0 to 6.5% at tt, ss_hot, ff_cold and ff_hot. We take the second stage, which saturates on the data during the hold, as the main cause: the loop's correction over a run of ones no longer scales with the error. The lower buffer gain, which limits less at the pins, was not separated from it. This is open and is recorded against the wake row in `doc/failures.md`.
 
 ## Mismatch (`make mismatch`, `bench/offset.sp`, 60 samples with the locked seeds)
 

@@ -13,7 +13,7 @@ Figures in this section come from the design benches named, run with `signoff si
 - **k stuck at 0.70 to 0.80 against 0.9.** The gate common mode dips 2.0 to 2.9 mV at a carrier edge and is still 1.2 to 1.7 mV low 200 ps later, which moves the pair's DC current by several percent of the rectified current. Lower gate resistors (2.7 kohm to 0.7 kohm) raised k from 0.68 to about 0.75 for 5% less gate swing. A 1 pF gate-bias capacitor lowered k to 0.71, because the dip recovers through the replica's 1/gm, and doubling the replica lowered the pair current. Not fixed.
 - **A 0.5 pF capacitor on DREF lowered k from 0.75 to 0.65.** It cut DREF's movement from 3.8 to 1.7 mV but stretched it over 0.6 ns, well into the bit. Fix: removed; DREF moves 3 to 4 mV for about 100 ps, and no fix that keeps DREF still within the bit was found.
 - **Per-unit instances doubled the chain's cost.** 28 units of 2 um a side, each its own instance as mismatch requires, with 56 dummy and 22 replica units, made 134 RF instances where the first cut had six. Fix: 14 units of 4 um a side (67 RF instances, step 34.5 mV at tt against 34.9). Units of 8 um cut the gate swing from 92 to 84 mV and the step to 28 mV, so they were not kept.
-- **The quasi-static model on the dummy and replica units** cut the transient's cost by a third and gives the same operating point, but moved the detected step by 6% (a 36 ns chain run at tt, reltol 1e-3), because those gates carry the carrier's ripple through the gate-bias line. Not kept.
+- **The chain would have cost 110 CPU-minutes or more at tt with 67 RF instances.** In the first CI run of this design no chain run had reached the end of its calibration at 59.4 ns after 23 CPU-minutes, so the run was stopped. The dummy and replica units carry no carrier, and the quasi-static model gives them the same operating point. A 36 ns chain run at reltol 1e-3 first seemed to move the step by 6% with it, but at that tolerance the delivered power itself moved by 8%. On `design/det.sp` (0.5 ps steps) the step, k and DREF's movement agree within 0.3% at tt and ss_hot. Fix: the dummy and replica take the quasi-static model (about a third off the cost), and the calibration covers half a PRBS period.
 
 ### Gain stages and buffer
 
@@ -27,7 +27,7 @@ Figures in this section come from the design benches named, run with `signoff si
 
 - **Loop gain 14 to 33 after the stage gains rose, a spread of 2.3 over the corners.** Fix: 0.25 kohm of source degeneration and longer PMOS sources, whose output resistance rises with temperature, brought it to 30 to 54 with one sense stage.
 - **That loop gain left 3.2 mV sigma at the buffer input**, from the detector-to-dummy and gain1 offsets times A/T. Fix: a second sense stage raises T to 82 to 202, and the filter resistors are scaled by the same factor, so the crossovers stay at 13 to 30 MHz (fast) and 1.9 to 4.5 MHz (slow). The buffer input offset fell to 1.9 mV sigma. A second stage with 8 um pairs put a pole near 100 MHz and the fast phase margin fell to 37 degrees; 4 um pairs at 0.26 um fixed it (67 degrees or more).
-- **The two-stage sense raised the residue when FAST falls from 4 to 6.5% to 18 to 28% of the swing** (`design/loop_wake.sp`). The sense stages saturate on the limited data during the hold, so a run of seven ones moves the loop by a fixed large step rather than by one in proportion to the error. Not fixed; the wake row carries it.
+- **The residue when FAST falls grew from 4 to 6.5% to 18 to 28% of the swing** (`design/loop_wake.sp`) with the two-stage sense and the lower buffer gain together; the two were not run apart. The sense stages saturate on the limited data during the hold, so a run of seven ones moves the loop by a fixed large step rather than by one in proportion to the error. Not fixed; the wake row carries it.
 - **A 70 kohm sense load** raised T but lost the temperature compensation (24 to 84) and one sample saturated the sense stage. Not kept.
 
 ### Chain bench
