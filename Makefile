@@ -80,7 +80,7 @@ crossings: rtl
 mismatch: rtl
 	mkdir -p build
 	for corner in $(MISMATCH_CORNERS); do \
-	    $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples $(MISMATCH_SAMPLES) \
+	    $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples $(MISMATCH_SAMPLES) -j 2 \
 	        --out build/mismatch/$$corner | sed -n '1,2p' || true; \
 	done | tee build/mismatch.log
 	! grep -Eq 'runs failed|not measured|gave no value' build/mismatch.log

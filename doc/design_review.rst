@@ -233,6 +233,8 @@ schematic.
      - The loop gain was raised on purpose to 82 to 202 for the offset row,
        and the filter resistors scaled so that T times the slow pole stays
        at 1.9 to 4.5 MHz and the fast crossover at 13 to 30 MHz, with 67
-       degrees or more in both modes.
+       degrees or more in both modes. The two sense stages saturate on the
+       limited data, so the loop centres the signs rather than the levels,
+       and the chain made bit errors in the sign-off run. Open.
      - Rows loop_pm_fast, loop_pm_slow and slow_pole at every corner;
        ``design/loop_parts.sp``; ``design/loop_wake.sp``.

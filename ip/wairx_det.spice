@@ -77,6 +77,7 @@ XMn11 TAP RFN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near 
 XMn12 TAP RFN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
 XMn13 TAP RFN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; 1.7 uA/um, near weak inversion for a large push-push rise
 XMc DOUT VCAS TAP VSS sg13_lv_nmos w=6u l=0.13u ng=2 ; about 32 uA/um, narrow for a small DOUT node
+
 * LOAD
 * The base load is rppd, so the drop is the replica-set current times a resistor and holds over
 * the corners without a servo. The DL bits switch triode PMOS legs across it, and code 000,

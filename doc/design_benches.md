@@ -1,6 +1,6 @@
 # Design benches
 
-These benches check each block against its budget with its real neighbour as load. They are not locked rows. Every figure below comes from `make design` on the schematic (no layout exists yet), run at the five locked corners on the sizes now in `ip/`. The crossings come from `make crossings` and the mismatch runs from `make mismatch`, on the same netlists.
+These benches check each block against its budget with its real neighbour as load. They are not locked rows. Every figure below comes from `make design` on the schematic (no layout exists yet), run at the five locked corners on the sizes now in `ip/`. The crossings come from `make crossings` and the mismatch runs from `make mismatch`. The design benches and the crossings ran before the detector's dummy and replica units took the quasi-static model, a change that moves the detector bench's step, k and DREF figures by 0.3% or less at tt and ss_hot; the mismatch runs are on the final netlists.
 
 ## Gain product
 
@@ -109,11 +109,11 @@ The plan's budget is 5%. With the single-stage sense (T of 30 to 54) and the buf
 
 | Corner | Output offset, 3 sigma (mV) | Buffer input, sigma (mV) | Detector to dummy, sigma (mV) |
 |---|---|---|---|
-| tt (the locked row, `signoff run`) | -19.1 | 1.91 | 6.51 |
-| ss_hot (weakest loop gain) | -14.9 | 2.22 | 5.83 |
-| ss_cold | -20.1, one sample outside | 1.94 | 5.98 |
+| tt (the locked row, `signoff run` in CI) | -18.3 | 1.82 | 7.12 |
+| ss_hot (weakest loop gain) | -14.5 | 2.17 | 6.40 |
+| ss_cold | -19.3 | 1.86 | 6.66 |
 
-The buffer's own pairs give 4.3 mV sigma at the pins (60 samples of the buffer alone with its inputs tied, tt), about two thirds of the output offset. The ss_cold run misses 20 mV by 0.1 mV with one sample of the 60 outside.
+The buffer's own pairs give 4.3 mV sigma at the pins (60 samples of the buffer alone with its inputs tied, tt), about two thirds of the output offset. The ss_cold run is met with 0.7 mV to spare.
 
 ## Crossings (`make crossings`, `design/crossings.toml`)
 

@@ -36,6 +36,18 @@ Figures in this section come from the design benches named, run with `signoff si
 - **The calibration period began while the bias was settling.** The bias lines settle 21 to 24 ns after EN, and the period started at 26 ns. Fix: the calibration period now runs from 34 to 59.4 ns and the measured wake starts at 69.4 ns, at the same phase to CLK.
 - **reltol of 1e-3 in the chain** cut the cost of a 36 ns run at tt by more than half (9.2 against 20.5 CPU-minutes) but moved the delivered power by 8% against 1e-4. Not kept.
 
+## Attempts on missed rows
+
+Each attempt names what changed and the figure at every corner from the run that gave it, `.ci/run` on a clean clone of commit 5c126be (`signoff run signoff/wairx.toml`, schematic).
+
+### swing, attempt 1
+
+What changed from the first cut (22.0 to 60.8 mV): the detector's node was shrunk and its units written one by one (S 27 to 41 mV, k 0.70 to 0.80), gain1 cut to a 12 um pair, the four stages retapered (A 10.9 to 20.2 against 8.0), and the buffer set to 16 mA with 0.15 um pairs (G 0.47 to 0.67), its gain held down by the offset row. Swing per pin (mV): tt 194.7, ss_cold 202.9, ss_hot 111.1, ff_cold 259.0, ff_hot 115.9. Bit errors after EN + 100 ns: tt 11, ss_cold 41, ss_hot 36, ff_cold 0, ff_hot 0. Delivered power -18.01 to -18.07 dBm. The swing rose about fourfold at tt but stays short, and the chain now makes bit errors after EN + 100 ns at several corners, so the function rows that the first cut met are missed in this run. The eye is not centred: at tt the 32-bit windows from 112 ns to the end sit 32 to 47% off centre (highs near +340 mV, lows near -10 to -74 mV, differential). The two sense stages saturate on gain4's limited +-0.5 V, so the loop balances the time spent above and below the threshold rather than the mean level, and with the detector's slow tail (k 0.70 to 0.80) that leaves the threshold near the "0" level. A linear sense path (attenuation ahead of a degenerated first stage, and the added gain after the filter, where the data is already averaged) is the next step.
+
+### wake, attempt 1
+
+What changed: the hold still ends on a run of seven ones, the calibration period moved after the bias settles, the loop gain rose to 82 to 202 with a second sense stage, and the filter was scaled to keep the crossovers at 13 to 30 MHz (fast) and 1.9 to 4.5 MHz (slow). Wake: no figure at any corner. No bit after which every 32-bit window is centred within 10% was found in any of the five runs, for the centring fault named under swing, attempt 1. The loop wake bench gives 18 to 28% of the swing left when FAST falls (budget 5%).
+
 ## First cut
 
 ### Detector
