@@ -67,7 +67,7 @@ make chain    # the whole receiver at tt: 5 Gb/s PRBS7 at -18 dBm, prints its fi
 make test     # Tcl tests of the measurements and the budget, sequencer testbench, d_cosim check
 ```
 
-CI runs `.ci/run`: it installs Tcl, make and patch, builds the sequencer, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints each chain run's CPU time, the pending list and its own wall time. The run behind the table took 56 minutes on 8 cores, 55 of them in the sign-off. It stopped at the sign-off's FAIL, so its own CPU-time and wall-time lines were not printed; the CPU figures here are the chain decks' `cpu_min` lines from that run. Each chain run at the five corners cost 46 to 54 CPU-minutes (46 at tt), and the 10 Gb/s run 47, against the 15 CPU-minutes set for a chain run at tt. On a 2-core machine the six chain runs alone would take about 145 minutes, so CI would not finish within its 120 minutes there.
+CI runs `.ci/run`: it installs Tcl, make and patch, builds the sequencer, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints each chain run's CPU time, the pending list and its own wall time. The run behind the table took 56 minutes on 8 cores, 55 of them in the sign-off. It stopped at the sign-off's FAIL, so its own CPU-time and wall-time lines were not printed. The CPU figures here are the chain decks' `cpu_min` lines from that run. `.ci/run` now prints both after a failing sign-off as well, and then exits with the sign-off's status. Each chain run at the five corners cost 46 to 54 CPU-minutes (46 at tt), and the 10 Gb/s run 47, against the 15 CPU-minutes set for a chain run at tt. On a 2-core machine the six chain runs alone would take about 145 minutes, so CI would not finish within its 120 minutes there.
 
 `make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner, `make design` runs the block design benches at the five corners (figures in `doc/design_benches.md`), `make mismatch` runs the offset bench with 60 samples at ss_hot and ss_cold, `make crossings` runs each block's shortest bench at the crossed corners of `design/crossings.toml`, `make budget` prints the error budget, and `make signoff` runs the whole sign-off as CI does. `make design`, `make mismatch` and `make crossings` are not part of CI.
 

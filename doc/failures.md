@@ -34,6 +34,7 @@ Figures in this section come from the design benches named, run with `signoff si
 
 - **The chain transient stopped at its first step** ("timestep too small" on the bench supply VBENCH) with the redesigned blocks at tt. Fix: the bench supply feeds the IBIAS mirror's diode through 10 ohm; the chain then starts at every corner and at 10 Gb/s.
 - **The calibration period began while the bias was settling.** The bias lines settle 21 to 24 ns after EN, and the period started at 26 ns. Fix: the calibration period now runs from 34 to 59.4 ns and the measured wake starts at 69.4 ns, at the same phase to CLK.
+- **CI printed no CPU time when the sign-off failed.** `.ci/run` runs under `set -e`, so a failing `signoff run` ended it before the chain's CPU lines and the wall time. Fix: the sign-off's status is kept, both are printed, and CI exits with that status.
 - **reltol of 1e-3 in the chain** cut the cost of a 36 ns run at tt by more than half (9.2 against 20.5 CPU-minutes) but moved the delivered power by 8% against 1e-4. Not kept.
 
 ## Attempts on missed rows
