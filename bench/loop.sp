@@ -20,7 +20,7 @@ XBALUN rfp rfn bench_balun_quiet
 XDET vdd 0 rfp rfn dout dref dl0 dl1 dl2 vbn vbp bias_on bias_off wairx_det
 
 * AMPLIFIER WITH THE LOOP OPEN FOR AC
-* The sense input is 10 kohm into a gate against gain4's output of about
+* The sense input is the filter's 85 kohm against gain4's output of about
 * 120 ohm, so a voltage break there is exact; the inductors close the loop at DC.
 VFAST fastin 0 0
 RFAST fastin fast 1k

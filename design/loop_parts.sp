@@ -20,7 +20,7 @@ XBALUN rfp rfn bench_balun_quiet
 XDET vdd 0 rfp rfn dout dref dl0 dl1 dl2 vbn vbp bias_on bias_off wairx_det
 
 * AMPLIFIER WITH THE LOOP OPEN FOR AC
-* The sense input is 10 kohm into a gate against gain4's output of about
+* The sense input is the filter's 85 kohm against gain4's output of about
 * 120 ohm, so a voltage break there is exact; the inductors close the loop at DC.
 VFAST fastin 0 0
 RFAST fastin fast 1k
@@ -37,7 +37,7 @@ XLOAD vterm outp outn bench_load
 
 .control
 op
-print v(xamp.xdcoc.sop) v(xamp.xdcoc.svdd) v(xamp.xdcoc.ssp) v(xamp.xdcoc.stail) v(xamp.xdcoc.sgp) v(o4p)
+print v(o4p) v(xamp.xdcoc.fp) v(xamp.xdcoc.ssp) v(xamp.xdcoc.stail) v(xamp.xdcoc.sop) v(xamp.xdcoc.gtail) v(xamp.xdcoc.gop)
 let vdd_level = v(vdd)
 
 * FAST MODE
@@ -73,8 +73,8 @@ echo "pm_slow_deg = $&pm_slow_deg"
 echo "ugf_slow_mhz = $&ugf_slow_mhz"
 echo "loop_gain_slow = $&gain_slow"
 echo "slow_pole_khz = $&slow_pole_khz"
-let gsense = abs((v(xamp.xdcoc.fp)-v(xamp.xdcoc.fn))/(v(senp)-v(senn)))
-let gfb = abs((v(xamp.o1p)-v(xamp.o1n))/(v(xamp.xdcoc.fp)-v(xamp.xdcoc.fn)))
+let gsense = abs((v(xamp.xdcoc.gop)-v(xamp.xdcoc.gon))/(v(senp)-v(senn)))
+let gfb = abs((v(xamp.o1p)-v(xamp.o1n))/(v(xamp.xdcoc.gop)-v(xamp.xdcoc.gon)))
 let g234 = abs((v(o4p)-v(o4n))/(v(xamp.o1p)-v(xamp.o1n)))
 meas ac sense_gain find gsense at=100
 meas ac fb_gain find gfb at=100

@@ -41,7 +41,7 @@ alter voffp dc = 0.03
 alter voffn dc = 0.03
 op
 let resid_pos_mv = (v(o4p)-v(o4n))*1e3
-let drive_pos_mv = (v(xamp.xdcoc.fp)-v(xamp.xdcoc.fn))*1e3
+let drive_pos_mv = (v(xamp.xdcoc.gop)-v(xamp.xdcoc.gon))*1e3
 let o1_pos_mv = (v(xamp.o1p)-v(xamp.o1n))*1e3
 echo "resid_pos_mv = $&resid_pos_mv"
 echo "drive_pos_mv = $&drive_pos_mv"
@@ -52,7 +52,7 @@ alter voffp dc = -0.03
 alter voffn dc = -0.03
 op
 let resid_neg_mv = (v(o4p)-v(o4n))*1e3
-let drive_neg_mv = (v(xamp.xdcoc.fp)-v(xamp.xdcoc.fn))*1e3
+let drive_neg_mv = (v(xamp.xdcoc.gop)-v(xamp.xdcoc.gon))*1e3
 let o1_neg_mv = (v(xamp.o1p)-v(xamp.o1n))*1e3
 echo "resid_neg_mv = $&resid_neg_mv"
 echo "drive_neg_mv = $&drive_neg_mv"

@@ -22,8 +22,10 @@ VVDD vdd 0 {vdd}
 VVTERM vterm 0 {vterm}
 VBENCH vbench 0 {vdd}
 XIBIAS vdd vbench ibias bench_ibias
-VHIGH high 0 {vdd}
-RBIASON high bias_on 1k
+* BIAS_ON rises at 2 ns from power-down, as the sequencer raises it a few
+* nanoseconds after EN, so that the filter starts empty as in the part.
+VBIASON bias_in 0 pwl(0 0 2n 0 2.05n {vdd})
+RBIASON bias_in bias_on 1k
 XBIAS vdd 0 ibias bias_on bias_off vbn vbp wairx_bias
 
 * PRBS7 DATA, x^7 + x^6 + 1, from the all-ones state
@@ -103,12 +105,13 @@ while k < nbits
   let k = k + 1
 end
 
-* 32-BIT WINDOWS FROM THE SWITCH ON
+* 32-BIT WINDOWS FROM ONE WINDOW BEFORE THE SWITCH ON
 let first = floor((t_fall - latency - t_data)/t_bit)
 let worst = 0
 let worst_at = 0
 let at_switch = 0
-let start = first
+* The window that ends at the switch shows how far the fast mode has settled.
+let start = first - 32
 while start + 32 le nbits
   let high = 0
   let nhigh = 0
@@ -128,19 +131,24 @@ while start + 32 le nbits
   let high = high/nhigh
   let low = low/nlow
   let ratio = 0.5*(high + low)/(high - low)
+  if start = first - 32
+    let before = ratio
+  end
   if start = first
     let at_switch = ratio
   end
-  if abs(ratio) > abs(worst)
+  if start ge first & abs(ratio) > abs(worst)
     let worst = ratio
     let worst_at = start
   end
   let start = start + 1
 end
 let residue_pct = 100*at_switch
+let before_pct = 100*before
 let worst_pct = 100*worst
 let worst_after_ns = (worst_at - first)*t_bit*1e9
 let latency_ps = latency*1e12
+echo "before_switch_pct = $&before_pct"
 echo "residue_pct = $&residue_pct"
 echo "worst_window_pct = $&worst_pct"
 echo "worst_after_ns = $&worst_after_ns"

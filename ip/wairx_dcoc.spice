@@ -1,42 +1,19 @@
 .subckt wairx_dcoc VDD VSS SENP SENN INJP INJN FAST VBN VBP BIAS_ON BIAS_OFF
 
-* SENSE ISOLATION
-XRISP SENP SGP VSS rppd w=0.5u l=5u ; 2.7 kohm keeps the sense gates off gain4's 7 GHz node
-XRISN SENN SGN VSS rppd w=0.5u l=5u ; matched to XRISP
-
-* SENSE STAGE
-* The PMOS sources run close to triode, so their output resistance, and with it
-* the stage gain, rises with temperature. That offsets part of the stages' gain
-* loss when hot.
-XSHEAD SVDD BIAS_OFF VDD VDD sg13_lv_pmos w=12u l=0.26u ng=2 ; 6 nA off, about 25 mV at both stages' 65 uA
-XRSP SVDD SOP VSS rppd w=0.5u l=96u ; 50 kohm, sets the output common mode
-XRSN SVDD SON VSS rppd w=0.5u l=96u ; matched to XRSP
-XSLP SOP VBP VDD VDD sg13_lv_pmos w=22u l=1u ng=4 ; about 44 uA from VBP
-XSLN SON VBP VDD VDD sg13_lv_pmos w=22u l=1u ng=4 ; matched to XSLP
-XSENP SON SGP SSP VSS sg13_lv_nmos w=32u l=1.2u ng=8 ; weak inversion, area for offset; 300 fF with the 2.7 kohm puts its pole near 200 MHz
-XSENN SOP SGN SSN VSS sg13_lv_nmos w=32u l=1.2u ng=8 ; matched to XSENP
-XRDP SSP STAIL VSS rppd w=0.5u l=0.48u ; 0.25 kohm of degeneration, flattens the gain over temperature
-XRDN SSN STAIL VSS rppd w=0.5u l=0.48u ; matched to XRDP
-XSTAIL STAIL VBN VSS VSS sg13_lv_nmos w=4u l=0.26u ; 100 uA from VBN
-
-* SECOND STAGE
-* It raises the loop gain, and with it the suppression of every offset ahead of gain1, while
-* the filter resistors are scaled up by the same factor, so both crossovers stay in place.
-XRGP SVDD GOP VSS rppd w=0.5u l=19.2u ; 10 kohm, 0.25 V drop
-XRGN SVDD GON VSS rppd w=0.5u l=19.2u ; matched to XRGP
-XGAP GON SOP GTAIL VSS sg13_lv_nmos w=4u l=0.26u ng=1 ; small gates keep the first stage's output pole near 600 MHz
-XGAN GOP SON GTAIL VSS sg13_lv_nmos w=4u l=0.26u ng=1 ; matched to XGAP
-XGTAIL GTAIL VBN VSS VSS sg13_lv_nmos w=2u l=0.26u ; 50 uA from VBN
-
 * FILTER
-* FAST shorts only XRFP, so the fast pole is set by the fixed 85 kohm in series
-* with the sense output rather than by that output alone, which moves more
-* over the corners.
-XRAP GOP SFP VSS rppd w=0.5u l=163u ; 85 kohm, fast pole near 0.2 MHz at tt
-XRAN GON SFN VSS rppd w=0.5u l=163u ; matched to XRAP
-XRFP SFP FP VSS rppd w=0.5u l=1085u ; 565 kohm, slow pole near 25 kHz at tt
-XRFN SFN FN VSS rppd w=0.5u l=1085u ; matched to XRFP
-XCF FP FN cap_cmim w=58u l=58u ; 5 pF differential
+* The filter sits ahead of the sense stages, so that they see only the mean of
+* gain4's output. Behind a stage that limits on the data, the mean of its output
+* would follow the sign of the data rather than its level, and the loop would
+* set the threshold by the time spent above and below it. The filter is passive,
+* so it adds no offset, and it carries gain4's common mode to the sense gates.
+* FAST shorts only XRFP; both poles are set by the resistors and the capacitor.
+* The common mode reaches the sense gates through XRAP alone, so their area is
+* held to what the offset row needs.
+XRAP SENP SFP VSS rppd w=0.5u l=163u ; 85 kohm, fast pole 94 kHz: a crossover near 12 MHz at tt leaves about 5% of the swing after a run of seven
+XRAN SENN SFN VSS rppd w=0.5u l=163u ; matched to XRAP
+XRFP SFP FP VSS rppd w=0.5u l=542u ; 282 kohm, slow pole near 22 kHz at tt
+XRFN SFN FN VSS rppd w=0.5u l=542u ; matched to XRFP
+XCF FP FN cap_cmim w=82u l=82u ; 10 pF differential, against 0.2 pF of common mode at each side
 XFSWNP SFP FAST FP VSS sg13_lv_nmos w=4u l=0.13u ; transmission gate across XRFP
 XFSWPP SFP FASTB FP VDD sg13_lv_pmos w=10u l=0.13u ng=2 ; carries the switch at ss_cold
 XFSWNN SFN FAST FN VSS sg13_lv_nmos w=4u l=0.13u ; matched to XFSWNP
@@ -44,12 +21,46 @@ XFSWPN SFN FASTB FN VDD sg13_lv_pmos w=10u l=0.13u ng=2 ; matched to XFSWPP
 XFINVP FASTB FAST VDD VDD sg13_lv_pmos w=1u l=0.13u ; small inverter
 XFINVN FASTB FAST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; small inverter
 
+* SENSE STAGE
+* The PMOS loads carry the whole tail current, with their gates at the mid-point
+* of the output resistors: current sources to the data, diodes to the common
+* mode. Loads that carried a fixed current against the tail would set the output
+* common mode by the difference of two currents times 50 kohm, and one mismatch
+* sample in 60 put the pair in triode that way.
+XSHEAD SVDD BIAS_OFF VDD VDD sg13_lv_pmos w=12u l=0.26u ng=2 ; 6 nA off, about 10 mV at the second stage's 50 uA
+XRSP SOP SCM VSS rppd w=0.5u l=96u ; 50 kohm, sets the stage's gain with the devices' output resistance
+XRSN SON SCM VSS rppd w=0.5u l=96u ; matched to XRSP
+XSLP SOP SCM VDD VDD sg13_lv_pmos w=88u l=1u ng=16 ; 50 uA in weak inversion: output common mode 0.45 to 0.51 V below VDD
+XSLN SON SCM VDD VDD sg13_lv_pmos w=88u l=1u ng=16 ; matched to XSLP
+XSENP SON FP SSP VSS sg13_lv_nmos w=32u l=2u ng=8 ; weak inversion; its offset stands at gain4's output, so it has area
+XSENN SOP FN SSN VSS sg13_lv_nmos w=32u l=2u ng=8 ; matched to XSENP
+XRDP SSP STAIL VSS rppd w=2u l=1.92u ; 0.25 kohm of degeneration, flattens the gain over temperature; wide, because its mismatch times 50 uA stands at gain4's output
+XRDN SSN STAIL VSS rppd w=2u l=1.92u ; matched to XRDP
+XSTAIL STAIL VBN VSS VSS sg13_lv_nmos w=4u l=0.26u ; 100 uA from VBN
+
+* SECOND STAGE
+* It raises the loop gain, and with it the suppression of every offset ahead of
+* gain1. Its input is the first stage's output of the filtered mean, so neither
+* stage limits on the data.
+XRGP SVDD GOP VSS rppd w=0.5u l=19.2u ; 10 kohm, 0.25 V drop
+XRGN SVDD GON VSS rppd w=0.5u l=19.2u ; matched to XRGP
+XGAP GON SOP GTAIL VSS sg13_lv_nmos w=8u l=0.26u ng=2 ; wide for a low gate drive: its tail keeps 0.1 V at ss_cold; 10 fF on the first stage
+XGAN GOP SON GTAIL VSS sg13_lv_nmos w=8u l=0.26u ng=2 ; matched to XGAP
+XGTAIL GTAIL VBN VSS VSS sg13_lv_nmos w=2u l=0.26u ; 50 uA from VBN
+
+* FEEDBACK PAIR GATES
+* The feedback pair's gates sit on the second stage's 10 kohm loads. Through the
+* pair's Cgd, gain1's output moved that node at gigahertz and the pair fed it
+* back onto gain1's output: the bandwidth row fell from 3.17 to 2.86 GHz at ff_hot.
+XCGP GOP VSS cap_cmim w=5u l=5u mm_ok=1 ; about 40 fF holds the gate: 3.14 GHz at ff_hot; 96 fF cost 4 deg more of fast phase margin at ff_cold
+XCGN GON VSS cap_cmim w=5u l=5u mm_ok=1 ; matched to XCGP
+
 * FEEDBACK PAIR
 * Small PMOS sources carry 60% of the pair's standing current, because through
 * gain1's loads all of it would take 65 mV of gain2's headroom. Larger sources
 * would pass the 15 fF allowed on each of gain1's outputs.
-XFBP INJP FP FTAIL VSS sg13_lv_nmos w=8u l=0.13u ng=2 ; two fingers on one shared drain, small on gain1's output
-XFBN INJN FN FTAIL VSS sg13_lv_nmos w=8u l=0.13u ng=2 ; matched to XFBP
+XFBP INJP GOP FTAIL VSS sg13_lv_nmos w=8u l=0.13u ng=2 ; two fingers on one shared drain, small on gain1's output
+XFBN INJN GON FTAIL VSS sg13_lv_nmos w=8u l=0.13u ng=2 ; matched to XFBP
 XFTAIL FTAIL VBN VSS VSS sg13_lv_nmos w=10u l=0.26u ng=2 ; 0.25 mA from VBN, at least +-58 mV at gain1's input
 XFSRCP INJP VBP VDD VDD sg13_lv_pmos w=12u l=0.26u ng=2 ; 75 uA from VBP, 8 fF on gain1's output
 XFSRCN INJN VBP VDD VDD sg13_lv_pmos w=12u l=0.26u ng=2 ; matched to XFSRCP
