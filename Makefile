@@ -15,8 +15,8 @@ DESIGN_BENCHES := det:det det:det_wake det:det_ac det:det_pd det:det_cap \
                   loop:bias loop:loop_parts loop:loop_range loop:loop_wake
 DESIGN_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
 
-# Offset under mismatch away from tt: the weakest loop gain and the coldest slow corner
-MISMATCH_CORNERS ?= ss_hot ss_cold
+# Offset under mismatch away from tt: the weakest loop gain (ff_hot) and the coldest slow corner
+MISMATCH_CORNERS ?= ff_hot ss_cold
 MISMATCH_SAMPLES ?= 60
 
 # Crossings of the specification's ranges, corners of design/crossings.toml

@@ -133,8 +133,12 @@ schematic.
      - The offset frozen when FAST falls can exceed 10% at 100 ns, and the
        chain bench tested one pattern phase.
      - medium
-     - The chain bench ends the hold on a run of seven ones.
-     - Chain ``wake_ns`` and ``errors``.
+     - The chain bench ends the hold on a run of seven ones. The filter is
+       ahead of the sense stages and its fast crossover is 8 to 29 MHz, so
+       the correction that such a run makes stays at 2.7 to 7.7% of the
+       swing when FAST falls (``design/loop_wake.sp``).
+     - Chain ``wake_ns`` and ``errors`` at every corner;
+       ``design/loop_wake.sp``.
    * - C3
      - If the burst starts after READY, the fast loop has centred on the zero
        level and a "0" sits on the threshold.
@@ -230,11 +234,15 @@ schematic.
      - Higher stage gain raises the loop gain: at ff_cold T would reach 86
        to 113 and break the droop and phase-margin limits.
      - high
-     - The loop gain was raised on purpose to 82 to 202 for the offset row,
-       and the filter resistors scaled so that T times the slow pole stays
-       at 1.9 to 4.5 MHz and the fast crossover at 13 to 30 MHz, with 67
-       degrees or more in both modes. The two sense stages saturate on the
-       limited data, so the loop centres the signs rather than the levels,
-       and the chain made bit errors in the sign-off run. Open.
+     - The loop gain was raised on purpose, to 102 to 301, for the offset
+       row. The filter now sits ahead of the two sense stages, so they see
+       only the mean of gain4's output and the loop centres the level
+       rather than the sign (two sense stages behind the filter limited on
+       the data, and the chain made bit errors in the sign-off run of
+       5c126be). A 10 pF filter puts the fast crossover at 8 to 29 MHz
+       with 62.7 degrees or more, and the slow pole at 17 to 27 kHz.
+       At the crossings T spans 37 to 634 and the fast margin falls to
+       46 to 51 degrees at 1.32 V and -40 C; that is listed in
+       ``signoff/pending`` (crossing_loop_pm), not mended.
      - Rows loop_pm_fast, loop_pm_slow and slow_pole at every corner;
-       ``design/loop_parts.sp``; ``design/loop_wake.sp``.
+       ``design/loop_parts.sp``; ``design/loop_wake.sp``; ``make crossings``.

@@ -83,37 +83,42 @@ The buffer's tails leave saturation when it is driven hard at every corner but f
 
 ## Offset loop (`design/loop_parts.sp`, `design/loop_range.sp`, `design/loop_wake.sp`)
 
-The loop gain is broken at the sense inputs, as in the locked loop bench.
+The filter sits ahead of the two sense stages, so that they see only the mean of gain4's output; the feedback pair's gates are on the second stage's loads. The loop gain is broken at the sense inputs, as in the locked loop bench. Each figure is one `signoff sim design/loop.toml BENCH --corner CORNER` run on the schematic of the committed netlists.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Loop gain T | 147 | 202 | 96 | 149 | 82 |
-| Fast-mode crossover (MHz) | 24.1 | 27.4 | 13.2 | 30.4 | 16.7 |
-| Slow-mode crossover, T times the slow pole (MHz) | 3.55 | 4.06 | 1.91 | 4.47 | 2.42 |
-| Phase margin, fast / slow (deg) | 69.9 / 80.5 | 67.5 / 78.3 | 78.2 / 84.7 | 69.4 / 79.6 | 77.1 / 84.5 |
-| Slow pole (kHz) | 24.3 | 20.3 | 19.9 | 30.3 | 29.7 |
-| Residual at the buffer input with +-60 mV forced at gain1's input (mV) | 9.0 | 11.2 | 9.2 | 10.9 | 10.1 |
+| Loop gain T | 187 | 301 | 107 | 269 | 102 |
+| Sense gain, gain4's output to the feedback gates | 34.1 | 41.2 | 25.1 | 42.5 | 26.8 |
+| Feedback gain, feedback gates to gain1's output | 0.63 | 0.69 | 0.60 | 0.64 | 0.57 |
+| Gain from gain1's output to gain4's output | 8.76 | 10.5 | 7.06 | 9.87 | 6.72 |
+| Fast-mode crossover (MHz) | 16.7 | 21.9 | 7.96 | 28.8 | 11.3 |
+| Slow-mode crossover (MHz) | 3.97 | 5.33 | 1.87 | 7.07 | 2.65 |
+| Phase margin, fast / slow (deg) | 72.0 / 82.0 | 65.0 / 78.3 | 80.8 / 86.2 | 62.7 / 77.2 | 78.8 / 85.4 |
+| Slow pole (kHz) | 21.3 | 17.9 | 17.5 | 26.5 | 26.0 |
+| Residual at the buffer input with +-60 mV forced at gain1's input (mV) | 7.1 | 7.2 | 8.7 | 6.1 | 8.0 |
+| Feedback gate drive with +60 mV forced (mV) | 229 | 250 | 200 | 246 | 209 |
 
-The loop gain is 82 to 202, above the plan's 30 to 60. It was raised on purpose, because at 30 to 54 the offsets ahead of gain1 left 3.2 mV sigma at the buffer input and the offset row failed. The filter resistors were scaled by the same factor, so T times the slow pole stays below 5 MHz and the fast crossover at 13 to 30 MHz.
+The loop gain is 102 to 301, above the plan's 30 to 60, on purpose: the offsets ahead of gain1 reach the buffer input divided by T, and the offset row has no margin for more. The spread of about 3 comes in equal parts from the four stages and the sense stages, whose gain rises with cold.
 
-The wake bench drives gain1 from a stand-in of the detector (a 35 mV step through 1 kohm) with 5 Gb/s PRBS7 and lets FAST fall one latency after a run of seven ones ends. It reads every 32-bit window at the pins from the switch on.
+The wake bench drives gain1 from a stand-in of the detector (a 35 mV step through 1 kohm) with 5 Gb/s PRBS7, raises BIAS_ON at 2 ns from power-down so that the filter starts empty, and lets FAST fall one latency after a run of seven ones ends. It reads every 32-bit window at the pins from the window that ends at the switch on.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Window offset just after FAST falls (% of swing) | -23.4 | -23.9 | -28.1 | -18.2 | -20.4 |
-| Worst window after the switch (% of swing) | -23.5 | -24.5 | -28.2 | -18.2 | -20.5 |
+| Window offset that ends at the switch (% of swing) | -1.5 | -4.9 | -2.0 | -2.9 | 1.2 |
+| Window offset just after FAST falls (% of swing) | -4.6 | -5.2 | -3.3 | -7.7 | -2.7 |
+| Worst window after the switch (% of swing) | -4.7 | -5.4 | -3.4 | -7.8 | -2.8 |
 
-The plan's budget is 5%. With the single-stage sense (T of 30 to 54) and the buffer of gain 0.81 the same bench gave 4.0 to 6.5% at tt, ss_hot, ff_cold and ff_hot. We take the second stage, which saturates on the data during the hold, as the main cause: the loop's correction over a run of ones no longer scales with the error. The lower buffer gain, which limits less at the pins, was not separated from it. This is open and is recorded against the wake row in `doc/failures.md`.
+The plan's budget is 5%; ss_cold (5.4%) and ff_cold (7.8%) miss it, where T and the fast crossover are highest. The correction that a run of seven ones makes is the run's length over twice the closed loop's time constant, so a lower crossover would cut this residue and slow the settling from the empty filter, which the chain's wake also needs. With the sense stages ahead of the filter (the sign-off run of 5c126be) the same bench gave 18 to 28%, because they limited on the data.
 
 ## Mismatch (`make mismatch`, `bench/offset.sp`, 60 samples with the locked seeds)
 
 | Corner | Output offset, 3 sigma (mV) | Buffer input, sigma (mV) | Detector to dummy, sigma (mV) |
 |---|---|---|---|
-| tt (the locked row, `signoff run` in CI) | -18.3 | 1.82 | 7.12 |
-| ss_hot (weakest loop gain) | -14.5 | 2.17 | 6.40 |
-| ss_cold | -19.3 | 1.86 | 6.66 |
+| tt (the locked row, `signoff sim signoff/wairx.toml offset --corner tt`) | -19.06 | 1.37 | 7.18 |
+| ff_hot (weakest loop gain, T 102) | -15.38 | 1.53 | 6.89 |
+| ss_cold | -20.00 (met by 0.001 mV) | 1.23 | 6.66 |
 
-The buffer's own pairs give 4.3 mV sigma at the pins (60 samples of the buffer alone with its inputs tied, tt), about two thirds of the output offset. The ss_cold run is met with 0.7 mV to spare.
+The buffer's own pairs gave 4.3 mV sigma at the pins (60 samples of the buffer alone with its inputs tied, tt, a run of the earlier cut with the same buffer). The buffer input's offset reaches the pins times the buffer's small-signal gain near balance, about 2.4 differential, so the first sense pair, whose offset stands at gain4's output, was given 64 um^2. With a 160 um pair the tt row still read -18.6 mV: what is left is the buffer's own. The ss_cold run meets its limit only at the third decimal. The margin of the offset row is the open problem of this cut, and it is what holds the buffer's gain, and with it the swing, down.
 
 ## Crossings (`make crossings`, `design/crossings.toml`)
 
@@ -128,9 +133,9 @@ Each block's shortest bench, run once outside CI at the crossings the specificat
 | Stage tail drain (mV) | 327 | 256 | 175 | 411 |
 | Buffer swing, driven hard (mV) | 624 | 422 | 380 | 639 |
 | Bias settling (ns) | 18.4 | 18.5 | 20.4 | 17.0 |
-| Loop gain T | 348 | 59 | 41 | 329 |
-| Phase margin, fast mode (deg) | **54.4** | 81.0 | 84.5 | **57.6** |
-| Slow pole (kHz) | 20.3 | 29.7 | 29.6 | 20.3 |
-| Bandwidth row (GHz) | 3.71 | **2.97** | **2.93** | 3.65 |
+| Loop gain T | 535 | 71 | 37 | 634 |
+| Phase margin, fast mode (deg) | **50.6** | 82.5 | 87.3 | **46.1** |
+| Slow pole (kHz) | 17.9 | 26.0 | 25.9 | 17.8 |
+| Bandwidth row (GHz) | 3.72 | **2.94** | **2.92** | 3.66 |
 
-Three rows miss at a crossing. The fast-mode phase margin falls below 60 degrees where 1.32 V meets -40 C, because the sense stage's gain rises with the supply and T reaches 329 to 348. The bandwidth row falls below 3.0 GHz where the stages' current meets low-resistance passives at 85 C. The buffer's driven swing is below 440 mV at ss_bcs. No block stopped working. These cases are listed in `signoff/pending` with their figures; they were not mended in this cut.
+The loop and bandwidth lines are from runs of the committed netlists (`signoff sim design/crossings.toml loop` and `bandwidth` at each crossing); the other lines are from the earlier cut, whose detector, stages, buffer and bias are unchanged. Three rows miss at a crossing. The fast-mode phase margin falls below 60 degrees where 1.32 V meets -40 C, because the four stages' gain and the sense stages' gain both rise with the supply and the cold, and T reaches 535 to 634; the fast crossover then reaches 36 to 41 MHz, where the first sense stage's output pole takes the phase. The bandwidth row falls below 3.0 GHz where the stages' current meets low-resistance passives at 85 C. The buffer's driven swing is below 440 mV at ss_bcs. No block stopped working. These cases are listed in `signoff/pending` with their figures; they were not mended in this cut.

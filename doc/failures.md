@@ -27,8 +27,13 @@ Figures in this section come from the design benches named, run with `signoff si
 
 - **Loop gain 14 to 33 after the stage gains rose, a spread of 2.3 over the corners.** Fix: 0.25 kohm of source degeneration and longer PMOS sources, whose output resistance rises with temperature, brought it to 30 to 54 with one sense stage.
 - **That loop gain left 3.2 mV sigma at the buffer input**, from the detector-to-dummy and gain1 offsets times A/T. Fix: a second sense stage raises T to 82 to 202, and the filter resistors are scaled by the same factor, so the crossovers stay at 13 to 30 MHz (fast) and 1.9 to 4.5 MHz (slow). The buffer input offset fell to 1.9 mV sigma. A second stage with 8 um pairs put a pole near 100 MHz and the fast phase margin fell to 37 degrees; 4 um pairs at 0.26 um fixed it (67 degrees or more).
-- **The residue when FAST falls grew from 4 to 6.5% to 18 to 28% of the swing** (`design/loop_wake.sp`) with the two-stage sense and the lower buffer gain together; the two were not run apart. The sense stages saturate on the limited data during the hold, so a run of seven ones moves the loop by a fixed large step rather than by one in proportion to the error. Not fixed; the wake row carries it.
+- **The residue when FAST falls grew from 4 to 6.5% to 18 to 28% of the swing** (`design/loop_wake.sp`) with the two-stage sense and the lower buffer gain together; the two were not run apart. The sense stages saturate on the limited data during the hold, so a run of seven ones moves the loop by a fixed large step rather than by one in proportion to the error. Fixed by the filter ahead of the sense stages (below).
 - **A 70 kohm sense load** raised T but lost the temperature compensation (24 to 84) and one sample saturated the sense stage. Not kept.
+- **The sense stages limited on the data, so the loop centred the sign and not the level** (chain bit errors in the sign-off run of 5c126be; see swing, attempt 1). Fix: the filter moved ahead of the sense stages, where it is passive and carries gain4's common mode to the sense gates, so the stages see only the mean. With that change alone (85 kohm, 565 kohm, 5 pF) the chain at tt made no bit error after EN + 100 ns, woke in 107.3 ns and gave 203.2 mV per pin (`signoff sim ... chain --corner tt`, schematic).
+- **That filter left 9 to 11.5% of the swing when FAST fell at tt** (`design/loop_wake.sp`, fast crossover 26 MHz): the correction that a run of seven ones makes is the run's length over twice the closed loop's time constant. Fix: 10 pF and 282 kohm, a fast pole of 94 kHz; the residue is 2.7 to 7.7% at the five corners. 170 kohm with 5 pF slowed the sense gates' common mode, which charges through XRAP alone, and left 14 to 22% at tt; the capacitor was doubled instead of the resistor.
+- **One mismatch sample in 60 put the first sense pair in triode** (offset bench, tt: 25.9 mV at the buffer input, the pair's drain at 0.54 V with 62 mV across it). The PMOS sources carried a fixed current against a 4 um tail, so the output common mode was their difference times 50 kohm, and the tail's mismatch alone moves it by about 70 mV sigma. Fix: PMOS loads that carry the whole tail current, with their gates at the mid-point of the output resistors. At 22 um they needed 0.58 V of gate drive, left 0.14 V across the pair and cut T to 55 at tt; at 88 um (weak inversion) T is 102 to 301 over the corners, and the second stage's pair was widened to 8 um to keep 0.1 V on its tail at ss_cold.
+- **The offset row read -20.6 to -23.3 mV with the first versions of the new loop** (60 samples at tt, buffer input 2.1 to 3.8 mV sigma). The first sense pair's offset stands at gain4's output, and the buffer's small-signal gain near balance (about 2.4 from differential input to differential output) carries it to the pins. Fix: a 32 um by 2 um pair and degeneration resistors of 16 times the area: -19.06 mV, buffer input 1.37 mV sigma. A 160 um pair gave -18.6 mV, so the rest is set by the buffer's own pairs. A current on gain1's output that started the threshold at half the step left that current divided by T at the pins, did not lower the residue, and was not kept.
+- **The bandwidth row fell from 3.17 to 2.86 GHz at ff_hot** once the feedback pair's gates moved from the 5 pF filter node to the second stage's 10 kohm loads: through the pair's Cgd, gain1's output moved its own gate and the pair fed it back. Fix: about 40 fF from each gate to VSS (3.14 GHz at ff_hot). 96 fF gave 3.21 GHz but left 59.0 degrees of fast phase margin at ff_cold; 40 fF leaves 62.7.
 
 ### Chain bench
 
@@ -39,7 +44,7 @@ Figures in this section come from the design benches named, run with `signoff si
 
 ## Attempts on missed rows
 
-Each attempt names what changed and the figure at every corner from the run that gave it, `.ci/run` on a clean clone of commit 5c126be (`signoff run signoff/wairx.toml`, schematic).
+Each attempt names what changed and the figure at every corner from the run that gave it: `.ci/run` on a clean clone (`signoff run signoff/wairx.toml`, schematic), of commit 5c126be for the first attempts and of commit 174f1b6 for the second.
 
 ### swing, attempt 1
 
@@ -48,6 +53,14 @@ What changed from the first cut (22.0 to 60.8 mV): the detector's node was shrun
 ### wake, attempt 1
 
 What changed: the hold still ends on a run of seven ones, the calibration period moved after the bias settles, the loop gain rose to 82 to 202 with a second sense stage, and the filter was scaled to keep the crossovers at 13 to 30 MHz (fast) and 1.9 to 4.5 MHz (slow). Wake: no figure at any corner. No bit after which every 32-bit window is centred within 10% was found in any of the five runs, for the centring fault named under swing, attempt 1. The loop wake bench gives 18 to 28% of the swing left when FAST falls (budget 5%).
+
+### Swing after the offset loop's repair (not an attempt on the swing)
+
+The sign-off run of 174f1b6 changed only the offset loop (wake, attempt 2), not the gain product. Swing per pin (mV): tt 211.2, ss_cold 270.1, ss_hot 119.5, ff_cold 271.9, ff_hot 117.9, a few percent above attempt 1 because the eye is now centred and the pins no longer sit near one level. The row stays pending on one recorded attempt.
+
+### wake, attempt 2
+
+What changed: the offset loop's filter moved ahead of its two sense stages (85 kohm and 282 kohm a side, 10 pF, FAST shorting the 282 kohm), so that they amplify the mean of gain4's output and the loop centres the level rather than the sign; the first sense stage got PMOS loads that set their own common mode and a 32 um by 2 um pair; the feedback pair's gates got 40 fF to VSS. The loop gain is 102 to 301 and the fast crossover 8 to 29 MHz; the loop wake bench leaves 2.7 to 7.7% of the swing when FAST falls. Wake (ns): tt 56.5, ss_cold 81.5, ss_hot 31.7, ff_cold 81.5, ff_hot 31.5, met at every corner. Bit errors after EN + 100 ns: 0 at every corner, so function_tt and function are met again.
 
 ## First cut
 
