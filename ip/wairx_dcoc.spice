@@ -9,11 +9,11 @@
 * FAST shorts only XRFP; both poles are set by the resistors and the capacitor.
 * The common mode reaches the sense gates through XRAP alone, so their area is
 * held to what the offset row needs.
-XRAP SENP SFP VSS rppd w=0.5u l=163u ; 85 kohm, fast pole 94 kHz: a crossover near 12 MHz at tt leaves about 5% of the swing after a run of seven
+XRAP SENP SFP VSS rppd w=0.5u l=163u ; 85 kohm, fast pole 94 kHz: a crossover near 17 MHz at tt leaves about 5% of the swing after a run of seven
 XRAN SENN SFN VSS rppd w=0.5u l=163u ; matched to XRAP
 XRFP SFP FP VSS rppd w=0.5u l=542u ; 282 kohm, slow pole near 22 kHz at tt
 XRFN SFN FN VSS rppd w=0.5u l=542u ; matched to XRFP
-XCF FP FN cap_cmim w=82u l=82u ; 10 pF differential, against 0.2 pF of common mode at each side
+XCF FP FN cap_cmim w=82u l=82u ; 10 pF differential
 XFSWNP SFP FAST FP VSS sg13_lv_nmos w=4u l=0.13u ; transmission gate across XRFP
 XFSWPP SFP FASTB FP VDD sg13_lv_pmos w=10u l=0.13u ng=2 ; carries the switch at ss_cold
 XFSWNN SFN FAST FN VSS sg13_lv_nmos w=4u l=0.13u ; matched to XFSWNP
@@ -27,12 +27,12 @@ XFINVN FASTB FAST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; small inverter
 * mode. Loads that carried a fixed current against the tail would set the output
 * common mode by the difference of two currents times 50 kohm, and one mismatch
 * sample in 60 put the pair in triode that way.
-XSHEAD SVDD BIAS_OFF VDD VDD sg13_lv_pmos w=12u l=0.26u ng=2 ; 6 nA off, about 10 mV at the second stage's 50 uA
+XSHEAD SVDD BIAS_OFF VDD VDD sg13_lv_pmos w=12u l=0.26u ng=2 ; 6 nA off, about 20 mV at the second stage's 50 uA
 XRSP SOP SCM VSS rppd w=0.5u l=96u ; 50 kohm, sets the stage's gain with the devices' output resistance
 XRSN SON SCM VSS rppd w=0.5u l=96u ; matched to XRSP
 XSLP SOP SCM VDD VDD sg13_lv_pmos w=88u l=1u ng=16 ; 50 uA in weak inversion: output common mode 0.45 to 0.51 V below VDD
 XSLN SON SCM VDD VDD sg13_lv_pmos w=88u l=1u ng=16 ; matched to XSLP
-XSENP SON FP SSP VSS sg13_lv_nmos w=32u l=2u ng=8 ; weak inversion; its offset stands at gain4's output, so it has area
+XSENP SON FP SSP VSS sg13_lv_nmos w=32u l=2u ng=8 ; near weak inversion; its offset stands at gain4's output, so it has area
 XSENN SOP FN SSN VSS sg13_lv_nmos w=32u l=2u ng=8 ; matched to XSENP
 XRDP SSP STAIL VSS rppd w=2u l=1.92u ; 0.25 kohm of degeneration, flattens the gain over temperature; wide, because its mismatch times 50 uA stands at gain4's output
 XRDN SSN STAIL VSS rppd w=2u l=1.92u ; matched to XRDP
@@ -44,7 +44,7 @@ XSTAIL STAIL VBN VSS VSS sg13_lv_nmos w=4u l=0.26u ; 100 uA from VBN
 * stage limits on the data.
 XRGP SVDD GOP VSS rppd w=0.5u l=19.2u ; 10 kohm, 0.25 V drop
 XRGN SVDD GON VSS rppd w=0.5u l=19.2u ; matched to XRGP
-XGAP GON SOP GTAIL VSS sg13_lv_nmos w=8u l=0.26u ng=2 ; wide for a low gate drive: its tail keeps 0.1 V at ss_cold; 10 fF on the first stage
+XGAP GON SOP GTAIL VSS sg13_lv_nmos w=8u l=0.26u ng=2 ; wide for a low gate drive: its tail keeps 0.13 V at ss_cold
 XGAN GOP SON GTAIL VSS sg13_lv_nmos w=8u l=0.26u ng=2 ; matched to XGAP
 XGTAIL GTAIL VBN VSS VSS sg13_lv_nmos w=2u l=0.26u ; 50 uA from VBN
 

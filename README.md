@@ -15,7 +15,7 @@ The detector and its dummy are one cell, so the dummy that sets the amplifier's 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wairx.toml` on the schematic netlists of commit 174f1b6 (no block is drawn yet), run by `.ci/run` on a clean clone, the run that CI repeats. The commits after it change records and the corners of `make mismatch`, which CI does not run. The model has not been built, so no figure comes from it. The worst corner is named where a row is measured at every corner.
+Every figure below comes from `signoff run signoff/wairx.toml` on the schematic netlists of commit 174f1b6 (no block is drawn yet), run by `.ci/run` on a clean clone, the run that CI repeats. The commits after it change records, comments in `ip/wairx_dcoc.spice` and the corners of `make mismatch`, which CI does not run. The model has not been built, so no figure comes from it. The worst corner is named where a row is measured at every corner.
 
 | Row | Limit | tt | Worst (corner) | Bench | View | Status |
 |---|---|---|---|---|---|---|
