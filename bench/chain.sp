@@ -9,11 +9,17 @@ wairx chain: 50 GHz OOK PRBS7 through the whole receiver
 .csparam bit_rate={bitrate}
 
 * TIMELINE
-* EN wakes the part for the carrier calibration, sleeps it at 47.4 ns and wakes
-* it again at 57.4 ns for the measured run, which ends at 192.4 ns. The second
-* wake keeps its phase to CLK (0.7 ns after a rising edge), so the synchroniser
-* sees it as before.
-.param t_wake=57.4n
+* EN wakes the part for the carrier calibration, sleeps it at 41.4 ns and wakes
+* it again at 53.4 ns for the measured run, which ends 126 ns later, so that a
+* whole PRBS period of decisions follows EN + 100 ns. The second wake keeps its
+* phase to CLK (0.7 ns after a rising edge), so the synchroniser sees it as
+* before.
+.param t_sleep=41.4n
+.param t_wake=53.4n
+.param t_end={t_wake+126n}
+.param t_key=30n
+.csparam t_sleep={t_sleep}
+.csparam t_end={t_end}
 .param t_ones={t_wake+53.4n}          ; first of the run of seven ones
 .param t_pattern={t_ones-(126+127*floor((t_ones-126/bitrate-2n)*bitrate/127))/bitrate}
 
@@ -28,7 +34,7 @@ XIBIAS vdd vbench ibias bench_ibias
 * CLOCK, ENABLE AND STATIC PINS
 VCLK clkin 0 pulse(0 {vdd} 0.7n 50p 50p 1.95n 4n)
 RCLK clkin clk 50
-VEN enin 0 pwl(0 0 2n 0 2.05n {vdd} 47.4n {vdd} 47.45n 0 57.4n 0 57.45n {vdd})
+VEN enin 0 pwl(0 0 2n 0 2.05n {vdd} {t_sleep} {vdd} {t_sleep+50p} 0 {t_wake} 0 {t_wake+50p} {vdd})
 REN enin en 50
 VHIGH high 0 {vdd}
 RDL0 0 dl0 1k
@@ -42,9 +48,9 @@ RH0 0 hold0 1k
 
 * PRBS7 DATA, x^7 + x^6 + 1
 * The pattern starts from all ones at t_pattern, whole PRBS periods before its
-* run of seven ones at t_ones and as early after 2 ns as that allows: 9.4 ns at
-* 5 Gb/s. The ones then last from 110.8 to 112.2 ns, and FAST, which falls at
-* 111.9 ns after the second wake, leaves the fast pole in the sixth of them.
+* run of seven ones at t_ones and as early after 2 ns as that allows: 5.4 ns at
+* 5 Gb/s. The ones then last from 106.8 to 108.2 ns, and FAST, which falls at
+* 107.9 ns after the second wake, leaves the fast pole in the sixth of them.
 * The bit clock is a NAND ring in the event domain, started once by VGO, so
 * that no analog clock edge breaks the time step every half bit. Its first
 * rising edge falls 2 ps after t_pattern, as the bridged pulse source's did.
@@ -67,11 +73,14 @@ ADATA [dq7] [data] bench_dac
 .model bench_dac dac_bridge(out_low=0 out_high=1 t_rise={0.2/bitrate} t_fall={0.2/bitrate})
 
 * GENERATOR AND BALUN
-* VAMP is set from the calibration. VRAMP brings the carrier up over 0.5 ns,
-* because a full carrier at the first time point stops the transient.
+* VAMP is set from the calibration. The carrier is keyed on 5 ns before the
+* calibration's window and 4 ns before the second wake, each time over 0.5 ns,
+* because a carrier switched on at once stops the transient. It is off in the
+* first bias settling and in the sleep, where nothing is measured and a 50 GHz
+* carrier costs ten times the time points.
 VAMP amp 0 dc 0.16
-VRAMP ramp 0 pwl(0 0 0.5n 0 1n 1)
-BGEN gen 0 v=v(amp)*v(ramp)*v(data)*sin(2*pi*50e9*time)
+VKEY key 0 pwl(0 0 {t_key} 0 {t_key+0.5n} 1 {t_sleep} 1 {t_sleep+0.5n} 0 {t_wake-4n} 0 {t_wake-3.5n} 1)
+BGEN gen 0 v=v(amp)*v(key)*v(data)*sin(2*pi*50e9*time)
 RGEN gen primin 50
 VPROBE primin prim 0
 LPRI prim pri_r 150p
@@ -92,29 +101,32 @@ save v(outp) v(outn) v(en) v(data) v(prim) i(vprobe) v(vdd) v(vterm) i(vvdd) i(v
 + v(xdut.xcore.fast)
 
 * TIME STEP
-* Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole circuit.
-* At 2 the delivered power, the detector step and the swing stay within 0.7% of
-* trtol 1; at 7 the delivered power rose 3.7%. The 5 ps ceiling binds only
-* while the carrier is off, where a 1 ps ceiling spent over a quarter of the
-* time points.
-set xtrtol=2
+* The trapezoidal rule takes 40% fewer iterations than gear for the same eye.
+* Any XSPICE device makes ngspice cut trtol to 1 for the whole circuit; at
+* 7 the swing and the delivered power stay within 0.9% and 0.06 dB of gear at
+* 2, while at 15 the swing moved 2.3% and the delivered power 0.18 dB. The
+* ceiling binds only while the carrier is off.
+option method=trap
+set xtrtol=7
 
 * CALIBRATION, BIASED
-* The run stops at 47.4 ns to set the generator from the power over the middle
-* half of the "1" bits of the 63 bits that end there, the measure the post
-* script applies to the last whole period. At 5 Gb/s those bits start at
-* 34.8 ns, about 33 ns after EN, when the bias lines (about 24 ns after EN at
-* every corner) and the detector's input behind them have settled. Half a
-* period saves a tenth of the run; the power of a "1" hardly depends on the
-* bits around it, because the balun's time constants are a few picoseconds.
-* A reset would reload the sequencer's co-simulation, which cannot run twice in
-* one process.
-stop when time > 47.4n
-tran 1p 192.4n 0 5p
-linearize v(prim) i(vprobe) v(data)
+* The run stops at t_sleep to set the generator from the power over the middle
+* half of the "1" bits of the 6.4 ns that end there, the measure the post
+* script applies to the last whole period. That window starts at 35 ns, about
+* 33 ns after EN, when the bias lines (about 24 ns after EN at every corner)
+* and the detector's input behind them have settled, and 5 ns after the
+* carrier's key. The power of a "1" hardly depends on the bits around it,
+* because the balun's time constants are a few picoseconds. The power is
+* formed on the simulator's own points before it goes onto the grid, as the
+* post script's waveform is, because the product of two interpolated waves
+* differs by about 0.1 dB at these steps. A reset would reload the
+* sequencer's co-simulation, which cannot run twice in one process.
+stop when time > $&t_sleep
+tran 1p $&t_end 0 10p
 let pin = v(prim)*i(vprobe)
+linearize pin v(data)
 let bit_phase = time*bit_rate - floor(time*bit_rate)
-let in_period = (time ge 47.4e-9 - 63/bit_rate)*(time le 47.4e-9)
+let in_period = (time ge t_sleep - 6.4e-9)*(time le t_sleep)
 let in_window = in_period*(bit_phase ge 0.25)*(bit_phase le 0.75)*(v(data) gt 0.99)
 let pcal = mean(pin*in_window)/mean(in_window)
 if pcal <= 0
@@ -132,7 +144,7 @@ resume
 meas tran fast_fall when v(xdut.xcore.fast)=0.6 fall=last
 let fast_fall_ns = fast_fall*1e9
 echo "fast_fall_ns = $&fast_fall_ns"
-echo "t_start=52e-9" > chain.par
+echo "t_start=47e-9" > chain.par
 let pin = v(prim)*i(vprobe)
 let psup = -v(vdd)*i(vvdd)-v(vterm)*i(vvterm)
 linearize v(outp) v(outn) v(en) v(data) pin psup
