@@ -22,8 +22,8 @@ Iout 0 DOUT dc 0 ac 1
 * GAIN1 AND GAIN2, INPUT HELD AT THE DETECTOR LEVEL
 Vref REFIN 0 {vdd-0.2}
 Vin GIN REFIN dc 0 ac 1
-XG1 VDD 0 REFIN GIN O1P O1N VBN BIAS_OFF wairx_gain wpair=12u ngpair=4 wtail=42u ngtail=8 lload=12.4u wcross=1.55u whead=320u nghead=32
-XG2 VDD 0 O1P O1N O2P O2N VBN BIAS_OFF wairx_gain wpair=42u ngpair=4 wtail=95u ngtail=19 lload=4.76u wcross=5.95u whead=600u nghead=60
+XG1 VDD 0 REFIN GIN O1P O1N VBN BIAS_OFF wairx_gain wpair=12u ngpair=4 wtail=50u ngtail=10 lload=10.4u wcross=1.55u whead=380u nghead=38
+XG2 VDD 0 O1P O1N O2P O2N VBN BIAS_OFF wairx_gain wpair=42u ngpair=4 wtail=95u ngtail=19 lload=4.76u wcross=5.4u whead=600u nghead=60
 
 .control
 op

@@ -134,8 +134,8 @@ schematic.
        chain bench tested one pattern phase.
      - medium
      - The chain bench ends the hold on a run of seven ones. The filter is
-       ahead of the sense stages and its fast crossover is 8 to 29 MHz, so
-       the correction that such a run makes stays at 2.7 to 7.7% of the
+       ahead of the sense stages and its fast crossover is 8 to 28 MHz, so
+       the correction that such a run makes stays at 2.5 to 6.8% of the
        swing when FAST falls (``design/loop_wake.sp``).
      - Chain ``wake_ns`` and ``errors`` at every corner;
        ``design/loop_wake.sp``.
@@ -151,19 +151,21 @@ schematic.
        A 8.0 and G 0.55 predict 55 mV at tt, and gain4 never limits.
      - high
      - The gain product S k A G budgeted at every corner. As built: S 27 to
-       41 mV, k 0.70 to 0.80, A 10.9 to 20.2, G 0.47 to 0.67 (design benches,
-       schematic). The swing row stays open; see ``doc/failures.md``
-       (swing, attempt 1).
+       42 mV, k 0.71 to 0.82, A 11.3 to 21.1, G 0.57 to 0.75 (design benches,
+       schematic). The swing row stays open after two recorded attempts; see
+       ``doc/failures.md`` (swing, attempts 1 and 2).
      - Chain ``swing_mv`` at every corner; ``make design`` (S, k, A, G,
        driven swing).
    * - V2
      - The gate common mode dips 3.3 mV at a carrier edge and recovers over
        about 2 ns; DREF moves 2 mV for about 1 ns; 68% of S arrives in a bit.
      - high
-     - Gate resistors 0.7 kohm and a 75 uA replica: the common mode is still
-       1.2 to 1.7 mV low 200 ps after the edge, and k is 0.70 to 0.80. DREF
-       moves 3 to 4 mV for about 100 ps; a capacitor that slowed it lowered
-       k, so none is fitted. Open.
+     - The dummy's gates sit on DGATE, the midpoint of a second 1.4 kohm
+       pair from the RF gates, so DREF follows the gates' common-mode error
+       instead of being held still; k rose by 0.01 to 0.016. The common mode
+       is still 1.2 to 1.6 mV low 200 ps after the edge, and k is 0.71 to
+       0.82. With an ideal common mode at the gates k is 0.90 at tt, the
+       ceiling that the balun and the DOUT pole leave. Open.
      - ``design/det.sp`` (``k_one``, ``k_zero``, ``cm_err_mv``,
        ``dref_move_mv``); chain ``wake_ns``.
    * - V3
@@ -172,34 +174,38 @@ schematic.
        loading of gain1 were sized from it.
      - high
      - Every RF unit of the detector, dummy and replica is its own instance
-       (14 units of 4 um a side). The detector-to-dummy offset is 6.5 mV
-       sigma at tt over 60 samples. The feedback pair adds 13.7 fF to each
-       of gain1's outputs and covers at least +-61 mV at gain1's input.
+       (14 units of 4 um a side). The detector-to-dummy offset is 6.3 to
+       6.6 mV sigma over 60 samples at tt, ff_hot and ss_cold, so the range
+       must cover about 42 mV (3 sigma and half the largest step). The
+       feedback pair covers 58 to 68 mV at gain1's input but adds 15.7 to
+       17.5 fF to each of gain1's outputs, above the 15 fF asked; open.
      - Offset row (60 samples); ``design/amp_signal.sp`` (``loop_cap_ff``,
        ``loop_range_mv``).
    * - V4
      - The buffer's tails leave saturation at the ss corners; 10.3 mA and
        354 mV per pin driven hard at ss_hot.
      - high
-     - 16 mA with 0.15 um pairs: 419 mV driven hard at ss_hot and 466 to
-       567 mV elsewhere. The tails still leave saturation when driven hard at
-       the ss corners; the remaining 21 mV at ss_hot is open.
+     - 18 mA with 100 um outer devices at 0.13 um and 130 um inner devices
+       at 0.2 um: 499 to 575 mV driven hard at every corner and 459 mV at
+       the ss_bcs crossing. The tails still leave saturation when driven hard
+       at the ss corners (76 and 95 mV of drain); that is open.
      - ``design/limiter.sp`` (``buffer_swing_mv``, ``buffer_tail_ma``) at
        every corner.
    * - V5
      - A chain run costs 25 to 40 CPU-minutes, six run in CI, and a 2-core
        machine would not finish in 120 minutes.
      - medium
-     - The chain's step ceiling, trtol, bit clock and calibration were cut
-       (27 CPU-minutes on the first cut's circuit at tt). Per-unit RF
-       instances raised it again; the cost of each run is printed by CI and
-       stands in the README. The 15-minute target is not met.
+     - A profile put the cost in device evaluation at the carrier's step,
+       not in the co-simulation. The trapezoidal rule at trtol 7, a carrier
+       keyed off where nothing is measured, a shorter calibration window and
+       a shorter run took a run at tt from 47.6 to 18.5 CPU-minutes with the
+       swing within 0.9%. The 15-minute target is not met.
      - ``.ci/run`` prints each chain run's ``cpu_min`` and its wall time.
    * - V6
      - The bandwidth row reads 3.37 to 3.79 GHz with stages at 8 to 10 GHz.
      - medium
      - Stages tapered at 25 to 30 uA/um, 4 to 7 GHz each in place, the
-       margin traded for gain: the row reads 3.18 to 3.42 GHz.
+       margin traded for gain: the row reads 3.05 to 3.37 GHz.
      - Bandwidth row at every corner; ``design/amp_chain.sp``.
    * - V7
      - A larger drop does not buy step: S times the pole is fixed by the
@@ -219,8 +225,10 @@ schematic.
      - gain1 to gain3 cannot give 12 within the bandwidth, so the product
        must come from the detector and the buffer too.
      - high
-     - A of the four stages is 10.9 to 20.2 (ff_hot short of 12). The swing
-       row at the hot corners is at risk as stated.
+     - A of the four stages is 11.3 to 21.1 (ff_hot short of 12). Wider
+       stages cost the bandwidth row, and a stage bias that rises with
+       temperature failed the start-up row. The swing row at the hot corners
+       is short as stated.
      - ``design/amp_chain.sp`` (``a_gain``); chain ``swing_mv`` at ss_hot.
    * - V10
      - The triode load's drop moves twofold over corners.
@@ -234,15 +242,15 @@ schematic.
      - Higher stage gain raises the loop gain: at ff_cold T would reach 86
        to 113 and break the droop and phase-margin limits.
      - high
-     - The loop gain was raised on purpose, to 102 to 301, for the offset
+     - The loop gain was raised on purpose, to 97 to 291, for the offset
        row. The filter now sits ahead of the two sense stages, so they see
        only the mean of gain4's output and the loop centres the level
        rather than the sign (two sense stages behind the filter limited on
        the data, and the chain made bit errors in the sign-off run of
-       5c126be). A 10 pF filter puts the fast crossover at 8 to 29 MHz
-       with 62.7 degrees or more, and the slow pole at 17 to 27 kHz.
-       At the crossings T spans 37 to 634 and the fast margin falls to
-       46 to 51 degrees at 1.32 V and -40 C; that is listed in
+       5c126be). A 10 pF filter puts the fast crossover at 8 to 28 MHz
+       with 63.7 degrees or more, and the slow pole at 17 to 27 kHz.
+       At the crossings T spans 40 to 599 and the fast margin falls to
+       48 to 52 degrees at 1.32 V and -40 C; that is listed in
        ``signoff/pending`` (crossing_loop_pm), not mended.
      - Rows loop_pm_fast, loop_pm_slow and slow_pole at every corner;
        ``design/loop_parts.sp``; ``design/loop_wake.sp``; ``make crossings``.

@@ -1,5 +1,5 @@
 .subckt wairx_buf VSS INP INN OUTP OUTN VBN
-+ wouter=70u ngouter=14 winner=70u nginner=14 wtail=370u ngtail=74
++ wouter=100u ngouter=20 louter=0.13u winner=130u nginner=26 linner=0.2u wtail=400u ngtail=80
 
 * MIDPOINT
 * The inner gates sit at the input common mode, so each pair sees half of the differential input.
@@ -7,17 +7,17 @@ XRMP INP MID VSS rppd w=0.5u l=10u ; 5 kohm, 2% load on gain4
 XRMN INN MID VSS rppd w=0.5u l=10u ; matched to XRMP
 
 * PAIRS
-* The buffer sits outside the offset loop, so its pairs' mismatch reaches the pins
-* in proportion to sqrt(I)/L. At 0.15 um and 16 mA it is 4.3 mV sigma alone, which
-* sets the ceiling on its gain: 120 um pairs at 21 mA gave a gain of 0.81 but
-* 5.8 mV sigma, and the offset row failed.
-XDPA OUTN INP SRCA VSS sg13_lv_nmos w={wouter} l=0.15u ng={ngouter} ; 114 fF input at tt, switches on gain4's +-0.5 V
-XDMA OUTP MID SRCA VSS sg13_lv_nmos w={winner} l=0.15u ng={nginner} ; matched to XDPA
-XDMB OUTN MID SRCB VSS sg13_lv_nmos w={winner} l=0.15u ng={nginner} ; matched to XDPA
-XDPB OUTP INN SRCB VSS sg13_lv_nmos w={wouter} l=0.15u ng={ngouter} ; matched to XDPA
+* The buffer sits outside the offset loop, so its pairs' mismatch reaches the pins.
+* The kit draws a 2 nm length error per instance whatever the area, and at short
+* gates it sets most of that offset. The inner devices load only MID, so they take
+* the longer gate, and the outer ones keep the shortest gate for gain per fF of input.
+XDPA OUTN INP SRCA VSS sg13_lv_nmos w={wouter} l={louter} ng={ngouter} ; 160 fF input at tt, as much as the bandwidth row allows
+XDMA OUTP MID SRCA VSS sg13_lv_nmos w={winner} l={linner} ng={nginner} ; 0.2 um for offset, at no cost in input load
+XDMB OUTN MID SRCB VSS sg13_lv_nmos w={winner} l={linner} ng={nginner} ; matched to XDMA
+XDPB OUTP INN SRCB VSS sg13_lv_nmos w={wouter} l={louter} ng={ngouter} ; matched to XDPA
 
 * TAILS
-XTLA SRCA VBN VSS VSS sg13_lv_nmos w={wtail} l=0.26u ng={ngtail} ; 8 mA from VBN at tt, 5 um fingers as in the VBN line
+XTLA SRCA VBN VSS VSS sg13_lv_nmos w={wtail} l=0.26u ng={ngtail} ; 9 mA from VBN at tt, 5 um fingers as in the VBN line
 XTLB SRCB VBN VSS VSS sg13_lv_nmos w={wtail} l=0.26u ng={ngtail} ; matched to XTLA
 
 .ends wairx_buf

@@ -17,17 +17,22 @@ XMrep7 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; pair unit, 
 XMrep8 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; pair unit, 1.7 uA/um like the pair
 XMrep9 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; pair unit, 1.7 uA/um like the pair
 XMrep10 VGATE VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; pair unit, 1.7 uA/um like the pair
-XCgate VGATE VSS cap_cmim w=10u l=10u ; 150 fF takes the dip's charge and still wakes within 7 ns
+XCgate VGATE VSS cap_cmim w=10u l=10u ; 150 fF, steadies VGATE while the gates charge after BIAS_ON
 XMoff VGATE BIAS_OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; power-down pull-down, small for leakage
-* The gate resistors trade the common-mode recovery after a carrier edge against their
-* differential loading of the balun, which costs about 5% of gate swing at 0.7 kohm.
-XRgp RFP VGATE VSS rppd w=0.5u l=1.2u ; 0.7 kohm
-XRgn RFN VGATE VSS rppd w=0.5u l=1.2u ; matched to XRgp
+* The carrier's onset draws charge from the gates and pulls their common mode down for
+* several bits. The dummy's gates therefore sit on the midpoint of their own resistor pair
+* (DGATE), which follows the gates' common mode and carries no current from VGATE, so DREF
+* moves with that error and more of the step arrives within the bit. The two pairs together
+* load the balun like the single 0.7 kohm pair they replace.
+XRgp RFP VGATE VSS rppd w=0.5u l=2.55u ; 1.4 kohm, low enough to settle within 6 ns of BIAS_ON
+XRgn RFN VGATE VSS rppd w=0.5u l=2.55u ; matched to XRgp
+XRsp RFP DGATE VSS rppd w=0.5u l=2.55u ; 1.4 kohm, sets how fast DGATE follows the gates
+XRsn RFN DGATE VSS rppd w=0.5u l=2.55u ; matched to XRsp
 
 * CASCODE BIAS
-XMcsrc VCAS VBP VDD VDD sg13_lv_pmos w=3.2u l=0.26u ng=1 ; 20 uA from the VBP line
-XMcd VCAS VCAS CTAP VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 ; 25 uA/um, near the density of the cascodes
-XMrd CTAP CTAP VSS VSS sg13_lv_nmos w=12u l=0.13u ng=4 ; pair density, so CTAP sits near VGATE
+XMcsrc VCAS VBP VDD VDD sg13_lv_pmos w=9.6u l=0.26u ng=1 ; 60 uA from the VBP line, so VCAS is up within 2.5 ns of BIAS_ON
+XMcd VCAS VCAS CTAP VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 ; 25 uA/um, near the density of the cascodes
+XMrd CTAP CTAP VSS VSS sg13_lv_nmos w=36u l=0.13u ng=12 ; pair density, so CTAP sits near VGATE
 XCcas VCAS VSS cap_cmim w=5u l=5u ; 37 fF against the tap ripple, small for the wake
 XMcoff VCAS BIAS_OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; power-down pull-down, small for leakage
 
@@ -82,42 +87,42 @@ XMc DOUT VCAS TAP VSS sg13_lv_nmos w=6u l=0.13u ng=2 ; about 32 uA/um, narrow fo
 * The base load is rppd, so the drop is the replica-set current times a resistor and holds over
 * the corners without a servo. The DL bits switch triode PMOS legs across it, and code 000,
 * every leg off, is the most sensitive.
-XMR0 VDD DOUT VSS rppd w=2u l=9.2u ; 1.2 kohm, 0.23 V at code 000, 2 um wide for matching
+XMR0 VDD DOUT VSS rppd w=2u l=9.5u ; 1.2 kohm, 0.23 V at code 000, 2 um wide for matching
 XL1 DOUT SEL0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; binary leg 1x, about 8 kohm
 XL2 DOUT SEL1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; binary leg 2x
 XL3 DOUT SEL2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ; binary leg 4x
 
 * DUMMY
-XDp0 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp0
-XDp1 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp1
-XDp2 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp2
-XDp3 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp3
-XDp4 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp4
-XDp5 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp5
-XDp6 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp6
-XDp7 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp7
-XDp8 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp8
-XDp9 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp9
-XDp10 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp10
-XDp11 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp11
-XDp12 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp12
-XDp13 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp13
-XDn0 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn0
-XDn1 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn1
-XDn2 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn2
-XDn3 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn3
-XDn4 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn4
-XDn5 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn5
-XDn6 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn6
-XDn7 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn7
-XDn8 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn8
-XDn9 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn9
-XDn10 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn10
-XDn11 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn11
-XDn12 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn12
-XDn13 TAPREF VGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn13
+XDp0 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp0
+XDp1 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp1
+XDp2 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp2
+XDp3 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp3
+XDp4 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp4
+XDp5 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp5
+XDp6 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp6
+XDp7 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp7
+XDp8 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp8
+XDp9 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp9
+XDp10 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp10
+XDp11 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp11
+XDp12 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp12
+XDp13 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMp13
+XDn0 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn0
+XDn1 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn1
+XDn2 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn2
+XDn3 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn3
+XDn4 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn4
+XDn5 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn5
+XDn6 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn6
+XDn7 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn7
+XDn8 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn8
+XDn9 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn9
+XDn10 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn10
+XDn11 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn11
+XDn12 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn12
+XDn13 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn13
 XDc DREF VCAS TAPREF VSS sg13_lv_nmos w=6u l=0.13u ng=2 ; copy of XMc
-XDR0 VDD DREF VSS rppd w=2u l=9.2u ; copy of XMR0
+XDR0 VDD DREF VSS rppd w=2u l=9.5u ; copy of XMR0
 XDL1 DREF SEL0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; copy of XL1
 XDL2 DREF SEL1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; copy of XL2
 XDL3 DREF SEL2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ; copy of XL3

@@ -3,7 +3,7 @@
 
 * HEADER
 * Scaled at 300 um a milliampere, about 15 mV of drop; the four headers leak
-* about 1.5 uA together at ff_hot, inside the power-down budget.
+* about 1.8 uA together at ff_hot, inside the power-down budget.
 XHEAD VDDL BIAS_OFF VDD VDD sg13_lv_pmos w={whead} l=0.26u ng={nghead} ; 0.5 nA/um off at ff_hot
 
 * LOADS
@@ -18,10 +18,10 @@ XINN OUTP INN TAIL VSS sg13_lv_nmos w={wpair} l=0.13u ng={ngpair} ; matched to X
 
 * CROSS-COUPLED CAPACITORS
 * The in-phase output drives each input, which cancels the Miller capacitance and
-* part of Cgs seen by the stage ahead. At 1.25 fF per um of pair the chain already
-* peaks by 1.9 dB at ss_cold, where the stage gain is highest; larger caps would
+* part of Cgs seen by the stage ahead. At 1.0 to 1.3 fF per um of pair the chain
+* peaks by 1.5 dB at ss_cold, where the stage gain is highest; larger caps would
 * buy bandwidth at the hot corners only with more peaking there.
-XCCP OUTP INP cap_cmim w={wcross} l={wcross} mm_ok=1 ; 1.25 fF per um of pair
+XCCP OUTP INP cap_cmim w={wcross} l={wcross} mm_ok=1 ; 1.0 to 1.3 fF per um of pair, set in wairx_amp
 XCCN OUTN INN cap_cmim w={wcross} l={wcross} mm_ok=1 ; matched to XCCP
 
 * OUTPUT CLAMPS
