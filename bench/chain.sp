@@ -17,8 +17,11 @@ wairx chain: 50 GHz OOK PRBS7 through the whole receiver
 .param t_sleep=41.4n
 .param t_wake=53.4n
 .param t_end={t_wake+126n}
-.param t_key=30n
+.param t_window=6.4n                  ; calibration window before the sleep
+.param t_key={t_sleep-t_window-5n}
 .csparam t_sleep={t_sleep}
+.csparam t_window={t_window}
+.csparam t_wake={t_wake}
 .csparam t_end={t_end}
 .param t_ones={t_wake+53.4n}          ; first of the run of seven ones
 .param t_pattern={t_ones-(126+127*floor((t_ones-126/bitrate-2n)*bitrate/127))/bitrate}
@@ -111,7 +114,7 @@ set xtrtol=7
 
 * CALIBRATION, BIASED
 * The run stops at t_sleep to set the generator from the power over the middle
-* half of the "1" bits of the 6.4 ns that end there, the measure the post
+* half of the "1" bits of the t_window that ends there, the measure the post
 * script applies to the last whole period. That window starts at 35 ns, about
 * 33 ns after EN, when the bias lines (about 24 ns after EN at every corner)
 * and the detector's input behind them have settled, and 5 ns after the
@@ -126,7 +129,7 @@ tran 1p $&t_end 0 10p
 let pin = v(prim)*i(vprobe)
 linearize pin v(data)
 let bit_phase = time*bit_rate - floor(time*bit_rate)
-let in_period = (time ge t_sleep - 6.4e-9)*(time le t_sleep)
+let in_period = (time ge t_sleep - t_window)*(time le t_sleep)
 let in_window = in_period*(bit_phase ge 0.25)*(bit_phase le 0.75)*(v(data) gt 0.99)
 let pcal = mean(pin*in_window)/mean(in_window)
 if pcal <= 0
@@ -144,7 +147,9 @@ resume
 meas tran fast_fall when v(xdut.xcore.fast)=0.6 fall=last
 let fast_fall_ns = fast_fall*1e9
 echo "fast_fall_ns = $&fast_fall_ns"
-echo "t_start=47e-9" > chain.par
+* The analysis starts in the sleep, where EN is low.
+let t_start = t_wake - t_window
+echo "t_start=$&t_start" > chain.par
 let pin = v(prim)*i(vprobe)
 let psup = -v(vdd)*i(vvdd)-v(vterm)*i(vvterm)
 linearize v(outp) v(outn) v(en) v(data) pin psup

@@ -198,8 +198,9 @@ schematic.
      - A profile put the cost in device evaluation at the carrier's step,
        not in the co-simulation. The trapezoidal rule at trtol 7, a carrier
        keyed off where nothing is measured, a shorter calibration window and
-       a shorter run took a run at tt from 47.6 to 18.5 CPU-minutes with the
-       swing within 0.9%. The 15-minute target is not met.
+       a shorter run took a run at tt from 47.6 CPU-minutes (``.ci/run`` of
+       26c4201) to 19.9 (``.ci/run`` of bf1dc3d) with the swing within 0.9%.
+       The 15-minute target is not met.
      - ``.ci/run`` prints each chain run's ``cpu_min`` and its wall time.
    * - V6
      - The bandwidth row reads 3.37 to 3.79 GHz with stages at 8 to 10 GHz.

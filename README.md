@@ -67,7 +67,7 @@ make chain    # the whole receiver at tt: 5 Gb/s PRBS7 at -18 dBm, prints its fi
 make test     # Tcl tests of the measurements and the budget, sequencer testbench, d_cosim check
 ```
 
-CI runs `.ci/run`: it installs Tcl, make and patch, builds the sequencer, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints each chain run's CPU time, the pending list and its own wall time. A chain run costs 18.8 to 22.3 CPU-minutes at the five corners (19.6 at tt) and the 10 Gb/s run 21.3, each measured with four to eight simulations running beside it on 8 cores; the same run at tt alone cost 18.5. That is above the 15 CPU-minutes set for a chain run at tt. The cost is device evaluation at the carrier's time step, and `doc/failures.md` (chain bench) gives the profile and what was cut. On a 2-core machine the six chain runs alone would take about 60 minutes.
+CI runs `.ci/run`: it installs Tcl, make and patch, builds the sequencer, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints each chain run's CPU time, the pending list and its own wall time. In `.ci/run` on a clean clone of bf1dc3d, whose netlists and benches simulate as this commit's (this commit changes records and names the chain bench's calibration window), a chain run cost 19.5 to 22.8 CPU-minutes at the five corners (19.9 at tt), the 10 Gb/s run 21.1, and the whole of CI 1454 s on 8 cores. That is above the 15 CPU-minutes set for a chain run at tt. The cost is device evaluation at the carrier's time step, and `doc/failures.md` (chain bench) gives the profile and what was cut. On a 2-core machine the six chain runs alone would take about 60 minutes.
 
 `make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner, `make design` runs the block design benches at the five corners (figures in `doc/design_benches.md`), `make mismatch` runs the offset bench with 60 samples at ff_hot (the weakest loop gain) and ss_cold, `make crossings` runs each block's shortest bench at the crossed corners of `design/crossings.toml`, `make budget` prints the error budget, and `make signoff` runs the whole sign-off as CI does. `make design`, `make mismatch` and `make crossings` are not part of CI.
 

@@ -11,7 +11,7 @@ Figures in this section come from the design benches named, run with `signoff si
 - **The load was turned into a plain resistor.** An rppd load holds the drop over the MOS corners without a servo, but the specification sets a triode PMOS load switched by the three DL bits. Fix: the base load is rppd (1.2 kohm, 0.22 V of drop held within -12% to +5% over the corners) and the DL bits switch triode PMOS legs across it, with code 000 (every leg off) the most sensitive. The benches now drive 000; the first cut's benches drove 011 while the README named 000.
 - **Step 27 to 41 mV and S times the pole 98 to 120 mV GHz, against 40 mV and 132 mV GHz.** The rectified current is about 29 uA at tt, and a 0.22 V drop needs a rectified-to-DC ratio of 0.16 that the pair reaches only near weak inversion. With the DOUT node at about 38 fF (gain1 19 fF, the detector 13 fF, wire 6 fF) the pole is 2.9 to 3.7 GHz. Not fixed; recorded against the swing row.
 - **k stuck at 0.70 to 0.80 against 0.9.** The gate common mode dips 2.0 to 2.9 mV at a carrier edge and is still 1.2 to 1.7 mV low 200 ps later, which moves the pair's DC current by several percent of the rectified current. Lower gate resistors (2.7 kohm to 0.7 kohm) raised k from 0.68 to about 0.75 for 5% less gate swing. A 1 pF gate-bias capacitor lowered k to 0.71, because the dip recovers through the replica's 1/gm, and doubling the replica lowered the pair current. Not fixed.
-- **Part of the step arrived after the bit, because the dummy sat on VGATE.** The carrier's onset pulls the RF gates' common mode down, and the dummy's gates on the bias line did not follow, so DREF did not make up for the late current. Fix: a second 1.4 kohm pair from the RF gates sets DGATE, which carries no current and follows their common mode, and the dummy's gates sit on it; the bias pair rose from 0.7 to 1.4 kohm so that the two load the balun as before. k rose by 0.01 to 0.016 and S by 1 to 2.5% (`design/det.sp` at every corner), and the offset row fell. With the gates behind 1.4 kohm the 20 uA cascode bias rose slowly after BIAS_ON and kicked them, which broke the 6 ns settling; it now carries 60 uA. Tried and not kept: VGATE held by an ideal source (k fell to 0.72, because DREF stopped making up for the error); 0.45 kohm gate resistors (k 0.79, but S fell 9% with the gate swing); twice the replica current (k unchanged, VGATE's dip halved and DREF's help with it); 2.8 kohm to VGATE with 0.93 kohm to DGATE (k 0.78, settling 9.3 ns); a switch that shorted DGATE to VGATE during the wake (its turn-off kicked DGATE by 2.4 mV, settling 8 to 10 ns).
+- **Part of the step arrived after the bit, because the dummy sat on VGATE.** The carrier's onset pulls the RF gates' common mode down, and the dummy's gates on the bias line did not follow, so DREF did not make up for the late current. Fix: a second 1.4 kohm pair from the RF gates sets DGATE, which carries no current and follows their common mode, and the dummy's gates sit on it; the bias pair rose from 0.7 to 1.4 kohm so that the two load the balun as before. k rose by 0.01 to 0.016 and S by 1 to 2.5% (`signoff sim` of `design/det.sp` at every corner, schematic), and the offset row fell. With the gates behind 1.4 kohm the 20 uA cascode bias rose slowly after BIAS_ON and kicked them, which broke the 6 ns settling; it now carries 60 uA. Tried and not kept: VGATE held by an ideal source (k fell to 0.72, because DREF stopped making up for the error); 0.45 kohm gate resistors (k 0.79, but S fell 9% with the gate swing); twice the replica current (k unchanged, VGATE's dip halved and DREF's help with it); 2.8 kohm to VGATE with 0.93 kohm to DGATE (k 0.78, settling 9.3 ns); a switch that shorted DGATE to VGATE during the wake (its turn-off kicked DGATE by 2.4 mV, settling 8 to 10 ns).
 - **A 0.5 pF capacitor on DREF lowered k from 0.75 to 0.65.** It cut DREF's movement from 3.8 to 1.7 mV but stretched it over 0.6 ns, well into the bit. Fix: removed; DREF moves 3 to 4 mV for about 100 ps, and no fix that keeps DREF still within the bit was found.
 - **Per-unit instances doubled the chain's cost.** 28 units of 2 um a side, each its own instance as mismatch requires, with 56 dummy and 22 replica units, made 134 RF instances where the first cut had six. Fix: 14 units of 4 um a side (67 RF instances, step 34.5 mV at tt against 34.9). Units of 8 um cut the gate swing from 92 to 84 mV and the step to 28 mV, so they were not kept.
 - **The chain would have cost 110 CPU-minutes or more at tt with 67 RF instances.** In the first CI run of this design no chain run had reached the end of its calibration at 59.4 ns after 23 CPU-minutes, so the run was stopped. The dummy and replica units carry no carrier, and the quasi-static model gives them the same operating point. A 36 ns chain run at reltol 1e-3 first seemed to move the step by 6% with it, but at that tolerance the delivered power itself moved by 8%. On `design/det.sp` (0.5 ps steps) the step, k and DREF's movement agree within 0.3% at tt and ss_hot. Fix: the dummy and replica take the quasi-static model (about a third off the cost), and the calibration covers half a PRBS period.
@@ -22,15 +22,17 @@ Figures in this section come from the design benches named, run with `signoff si
 - **Cross-coupled capacitors above 1.25 fF per um** peaked the chain by 2 to 4 dB at ss_cold, where the stage gain is highest.
 - **A at ff_hot 10.9 against 12.** gm/ID falls by about 15% at 85 C with the tail currents fixed by IBIAS. Not fixed; a tail current that rises with temperature is the remedy.
 - **A buffer gain of 0.81 (120 um pairs, 21 mA) failed the offset row (3 sigma 24.8 to 30.2 mV).** The buffer is outside the offset loop, and its pairs alone give 5.8 mV sigma at the pins (a 60-sample run of the buffer with its inputs tied). At a fixed gate length and current that offset does not fall with width, because gm rises as the mismatch falls. Fix: 70 um pairs at 0.15 um and 16 mA, 4.3 mV sigma alone, gain 0.47 to 0.67, driven swing 419 to 567 mV. The offset row is met at -19.1 mV. G of at least 1.0 is given up for it.
-- **The buffer's own offset was set by the kit's length error, not by its area.** The mismatch model draws about 2 nm of gate length for each instance whatever its width, and at 0.15 um that dominates: a 60-sample run of the buffer alone gave 5.0 mV sigma at 0.15 um and 2.7 mV at 0.2 um, at the same width and current. Fix: the inner devices, which do not load the input, are 130 um at 0.2 um, and the outer ones 100 um at 0.13 um, with 9 mA tails; gain4 is 1.4 times wider at the same density, so it drives the 160 fF input. G rose to 0.57 to 0.75, the swing from +-64 mV by 13 to 22%, and the offset row fell to 17 to 18 mV (`design/limiter.sp`, `bench/offset.sp`). Tried and not kept: more gain in gain4 from longer loads (the loop gain rose to 330 to 360 at ff_cold and the fast margin fell to 54 to 57 degrees); larger cross-coupled capacitors on gain4 (2.6 to 3.1 dB of peaking at ss_cold); buffer inputs of 190 to 330 fF (bandwidth row 2.90 GHz at ff_hot); tails of 460 to 550 um (the pins fell more than 0.55 V at ff and the outer devices left saturation, so G did not rise).
-- **A at ss_hot and ff_hot could not be raised within the bandwidth and peaking.** Wider gain2 and gain3 pairs (1.2 to 1.5 times) raised A at ss_hot by up to 30% but put the bandwidth row at 2.2 to 2.9 GHz, because their input loads gain1's output, the slowest node; scaling their cross-coupled capacitors with them peaked the chain by 6.4 dB at ss_cold; a wider gain4 with more cross-coupled capacitance gave 5 to 10% at the hot corners for a bandwidth below 3.05 GHz or 2.2 to 3.6 dB of peaking; 150 ohm of rppd in series with each cross-coupled capacitor cut the bandwidth to 2.45 GHz. Kept: gain1 carries 20% more current into a 0.45 kohm load and gain2 and gain3 have slightly smaller cross-coupled capacitors, which leaves A within 1% and brings the peaking at ss_cold from 1.78 to 1.49 dB and the fast margin at ff_cold from 61.2 to 63.7 degrees.
-- **A stage bias that rises with temperature failed the start-up row.** A second tail on each stage, fed from a new line that carries a PTAT current minus a Vgs/R current, raised A at ss_hot by 21% (12.1 to 14.7) and held the cold corners near 21, but the line settled in 133 ns at ss_hot and about 200 ns at ss_cold, because at the cold corners it carries almost no current by design. A PTAT part alone raised ff_cold's A to 26.5, because the rppd corner moves a Delta-Vgs/R current 1.45 times between ss and ff. Not kept; a stronger core, or a kick that tracks the line's final value, is the way to try next.
+- **The buffer's own offset was set by the kit's length error, not by its area.** The mismatch model draws about 2 nm of gate length for each instance whatever its width, and at 0.15 um that dominates: a 60-sample run of the buffer alone gave 5.0 mV sigma at 0.15 um and 2.7 mV at 0.2 um, at the same width and current. Fix: the inner devices, which do not load the input, are 130 um at 0.2 um, and the outer ones 100 um at 0.13 um, with 9 mA tails; gain4 is 1.4 times wider at the same density, so it drives the 160 fF input. G rose to 0.57 to 0.75, the swing from +-64 mV by 13 to 22%, and the offset row fell to 17 to 18 mV (`signoff sim` of `design/limiter.sp` at every corner and of `bench/offset.sp` at tt, schematic). Tried and not kept: more gain in gain4 from longer loads (the loop gain rose to 330 to 360 at ff_cold and the fast margin fell to 54 to 57 degrees); larger cross-coupled capacitors on gain4 (2.6 to 3.1 dB of peaking at ss_cold); buffer inputs of 190 to 330 fF (bandwidth row 2.90 GHz at ff_hot); tails of 460 to 550 um (the pins fell more than 0.55 V at ff and the outer devices left saturation, so G did not rise).
+- **A at ss_hot and ff_hot could not be raised within the bandwidth and peaking.** Wider gain2 and gain3 pairs (1.2 to 1.5 times) raised A at ss_hot by up to 30% but put the bandwidth row at 2.2 to 2.9 GHz, because their input loads gain1's output, the slowest node; scaling their cross-coupled capacitors with them peaked the chain by 6.4 dB at ss_cold; a wider gain4 with more cross-coupled capacitance gave 5 to 10% at the hot corners for a bandwidth below 3.05 GHz or 2.2 to 3.6 dB of peaking; 150 ohm of rppd in series with each cross-coupled capacitor cut the bandwidth to 2.45 GHz. Figures from `design/amp_chain.sp` and `bench/bandwidth.sp` (`signoff sim`, schematic) on those trial netlists, which are not committed. Kept: gain1 carries 20% more current into a 0.45 kohm load and gain2 and gain3 have slightly smaller cross-coupled capacitors, which leaves A within 1% and brings the peaking at ss_cold from 1.78 to 1.49 dB and the fast margin at ff_cold from 61.2 to 63.7 degrees.
+- **A stage bias that rises with temperature failed the start-up row.** Figures from `design/amp_chain.sp` and `bench/startup.sp` (`signoff sim`, schematic) on that netlist, which is not committed. A second tail on each stage, fed from a new line that carries a PTAT current minus a Vgs/R current, raised A at ss_hot by 21% (12.1 to 14.7) and held the cold corners near 21, but the line settled in 133 ns at ss_hot and about 200 ns at ss_cold, because at the cold corners it carries almost no current by design. A PTAT part alone raised ff_cold's A to 26.5, because the rppd corner moves a Delta-Vgs/R current 1.45 times between ss and ff. Not kept; a stronger core, or a kick that tracks the line's final value, is the way to try next.
 - **Wider inner pairs of the fT doubler (240 um)** lowered the gain and the driven swing at ff_hot to 398 mV. **Tails at 0.13 um** halved their current at the same gate voltage. Neither was kept, and the buffer's tails stay out of saturation at the ss corners with the pairs driven hard.
 
 ### Offset loop
 
 - **Loop gain 14 to 33 after the stage gains rose, a spread of 2.3 over the corners.** Fix: 0.25 kohm of source degeneration and longer PMOS sources, whose output resistance rises with temperature, brought it to 30 to 54 with one sense stage.
 - **That loop gain left 3.2 mV sigma at the buffer input**, from the detector-to-dummy and gain1 offsets times A/T. Fix: a second sense stage raises T to 82 to 202, and the filter resistors are scaled by the same factor, so the crossovers stay at 13 to 30 MHz (fast) and 1.9 to 4.5 MHz (slow). The buffer input offset fell to 1.9 mV sigma. A second stage with 8 um pairs put a pole near 100 MHz and the fast phase margin fell to 37 degrees; 4 um pairs at 0.26 um fixed it (67 degrees or more).
+- **gain1's lower load cut the loop's range to 58 to 68 mV at gain1's input** (`design/amp_signal.sp`, `signoff sim` at every corner, schematic), so +-60 mV forced there leaves 72 mV at ss_cold and 42 mV at ff_cold at the buffer input (`design/loop_range.sp`). The feedback pair's gate drive reaches 361 to 424 mV there and it runs out. The range needed is the detector-to-dummy offset (3 sigma of 19 to 21 mV over 60 samples at tt, ff_hot and ss_cold) and half the largest step (21 mV at ss_cold), about 42 mV, which is covered. Not fixed; a wider feedback pair would add to gain1's load, below.
+- **The feedback devices take 15.7 to 17.5 fF off each of gain1's outputs** (`design/amp_signal.sp`, `loop_cap_ff`, every corner), against 15 fF in the plan and 13.7 fF in the earlier cut's table. The same bench gives 16.4 fF at tt on the netlists before gain1's change, so the rise came earlier; its cause was not isolated. Not fixed; the bandwidth row is met at 3.05 GHz or more with it.
 - **The residue when FAST falls grew from 4 to 6.5% to 18 to 28% of the swing** (`design/loop_wake.sp`) with the two-stage sense and the lower buffer gain together; the two were not run apart. The sense stages saturate on the limited data during the hold, so a run of seven ones moves the loop by a fixed large step rather than by one in proportion to the error. Fixed by the filter ahead of the sense stages (below).
 - **A 70 kohm sense load** raised T but lost the temperature compensation (24 to 84) and one sample saturated the sense stage. Not kept.
 - **The sense stages limited on the data, so the loop centred the sign and not the level** (chain bit errors in the sign-off run of 5c126be; see swing, attempt 1). Fix: the filter moved ahead of the sense stages, where it is passive and carries gain4's common mode to the sense gates, so the stages see only the mean. With that change alone (85 kohm, 565 kohm, 5 pF) the chain at tt made no bit error after EN + 100 ns, woke in 107.3 ns and gave 203.2 mV per pin (`signoff sim ... chain --corner tt`, schematic).
@@ -45,12 +47,12 @@ Figures in this section come from the design benches named, run with `signoff si
 - **The calibration period began while the bias was settling.** The bias lines settle 21 to 24 ns after EN, and the period started at 26 ns. Fix: the calibration period now runs from 34 to 59.4 ns and the measured wake starts at 69.4 ns, at the same phase to CLK.
 - **CI printed no CPU time when the sign-off failed.** `.ci/run` runs under `set -e`, so a failing `signoff run` ended it before the chain's CPU lines and the wall time. Fix: the sign-off's status is kept, both are printed, and CI exits with that status.
 - **reltol of 1e-3 in the chain** cut the cost of a 36 ns run at tt by more than half (9.2 against 20.5 CPU-minutes) but moved the delivered power by 8% against 1e-4. Not kept.
-- **A chain run cost 47.6 CPU-minutes at tt, against 15.** A profile of the first 22 ns at tt (`rusage all`) showed where it went. Without the carrier the run took 4678 time points, 94% of what the 5 ps ceiling alone gives, so the bit clock and the sequencer's co-simulation add little; the Icarus thread stayed idle. With the carrier it took 53.9 thousand points, 23% of them rejected, at 2.7 iterations a point and about 3 ms an iteration, 80% of it in device evaluation. On the shortened timeline below, gear at trtol 2 took 724 thousand iterations for the whole run. The fixes, each checked against the sign-off run of 174f1b6 at tt (swing 211.2 mV, delivered power -18.04 dBm, wake 56.5 ns):
+- **A chain run cost 47.6 CPU-minutes at tt, against 15.** A profile showed where it went: the chain deck of 26c4201 cut to 22 ns, run by ngspice at tt in a scratch folder with `rusage all` (schematic). Without the carrier the run took 4678 time points, 94% of what the 5 ps ceiling alone gives, so the bit clock and the sequencer's co-simulation add little; the Icarus thread stayed idle. With the carrier it took 53.9 thousand points, 23% of them rejected, at 2.7 iterations a point and about 3 ms an iteration, 80% of it in device evaluation. On the shortened timeline below, gear at trtol 2 took 724 thousand iterations for the whole run. The fixes, each a whole chain run at tt in a scratch folder (ngspice, schematic, netlists of 26c4201), checked against the sign-off run of 174f1b6 at tt (swing 211.2 mV, delivered power -18.04 dBm, wake 56.5 ns):
   - the trapezoidal rule at trtol 7: 42% fewer iterations than gear at 2 on the same run, swing 213.0 mV, delivered power -17.98 dBm;
   - the carrier keyed off until 5 ns before the calibration window and in the sleep, a 6.4 ns calibration window and a run that ends 126 ns after the second EN: the calibrated amplitude moved by less than 0.01%;
   - a 10 ps ceiling, which binds only while the carrier is off.
-  Together they cut the run at tt to 18.5 CPU-minutes (374 thousand iterations, with two to four other simulations running). On the netlists committed with them a run costs 18.8 to 22.3 CPU-minutes at the five corners, 19.6 at tt. trtol 15 (16.0 CPU-minutes) moved the swing by 2.3% and the delivered power by 0.18 dB, and trtol 25 (13.0) by 4.0% and 0.23 dB, so neither was kept; reltol of 1e-3 set after the calibration changed no iteration count. The 15-minute target is not met. Device evaluation at the carrier's step is the floor that is left.
-- **The 10 Gb/s run's delivered power read -17.73 dBm** once the trapezoidal rule took larger steps, against -18.00 +- 0.25, and the stretch row went unmeasured. The calibration multiplied the voltage and the current after putting each on the 1 ps grid, while the post script's waveform takes their product on the simulator's own points, and at the larger steps the two differ by about 0.1 dB. Fix: the calibration forms the product first, as the post script's waveform does; the 10 Gb/s run then reads -17.82 dBm and the 5 Gb/s run at tt -18.07 dBm (-17.97 before). The 10 Gb/s run was already 0.2 dB high with gear (-17.81 dBm in the sign-off run of 174f1b6); that offset is not explained.
+  Together they cut the run at tt to 18.5 CPU-minutes (374 thousand iterations, with two to four other simulations running). On the netlists of swing, attempt 2 a run cost 19.5 to 22.8 CPU-minutes at the five corners, 19.9 at tt (`.ci/run` of bf1dc3d). trtol 15 (16.0 CPU-minutes) moved the swing by 2.3% and the delivered power by 0.18 dB, and trtol 25 (13.0) by 4.0% and 0.23 dB, so neither was kept; reltol of 1e-3 set after the calibration changed no iteration count. The 15-minute target is not met. Device evaluation at the carrier's step is the floor that is left.
+- **The 10 Gb/s run's delivered power read -17.73 dBm** once the trapezoidal rule took larger steps, against -18.00 +- 0.25, and the stretch row went unmeasured. The calibration multiplied the voltage and the current after putting each on the 1 ps grid, while the post script's waveform takes their product on the simulator's own points, and at the larger steps the two differ by about 0.1 dB. Fix: the calibration forms the product first, as the post script's waveform does; the 10 Gb/s run then reads -17.82 dBm and the 5 Gb/s run at tt -18.07 dBm (-17.97 before; `signoff sim signoff/wairx.toml chain --corner tt` on the netlists of swing, attempt 2, schematic). The 10 Gb/s run was already 0.2 dB high with gear (-17.81 dBm in the sign-off run of 174f1b6); that offset is not explained.
 
 ## Attempts on missed rows
 
