@@ -18,7 +18,7 @@ wairx chain: 50 GHz OOK PRBS7 through the whole receiver
 .param t_wake=53.4n
 .param t_end={t_wake+126n}
 .param t_window=6.4n                  ; calibration window before the sleep
-.param t_key={t_sleep-t_window-5n}
+.param t_key={t_sleep-t_window-2.5n}
 .csparam t_sleep={t_sleep}
 .csparam t_window={t_window}
 .csparam t_wake={t_wake}
@@ -76,13 +76,14 @@ ADATA [dq7] [data] bench_dac
 .model bench_dac dac_bridge(out_low=0 out_high=1 t_rise={0.2/bitrate} t_fall={0.2/bitrate})
 
 * GENERATOR AND BALUN
-* VAMP is set from the calibration. The carrier is keyed on 5 ns before the
-* calibration's window and 4 ns before the second wake, each time over 0.5 ns,
+* VAMP is set from the calibration. The carrier is keyed on 2.5 ns before the
+* calibration's window and 4 ns after the second wake, each time over 0.5 ns,
 * because a carrier switched on at once stops the transient. It is off in the
-* first bias settling and in the sleep, where nothing is measured and a 50 GHz
+* first bias settling, in the sleep and until about 2 ns before the supply
+* current rises (6.6 ns after EN at tt), where nothing is measured and a 50 GHz
 * carrier costs ten times the time points.
 VAMP amp 0 dc 0.16
-VKEY key 0 pwl(0 0 {t_key} 0 {t_key+0.5n} 1 {t_sleep} 1 {t_sleep+0.5n} 0 {t_wake-4n} 0 {t_wake-3.5n} 1)
+VKEY key 0 pwl(0 0 {t_key} 0 {t_key+0.5n} 1 {t_sleep} 1 {t_sleep+0.5n} 0 {t_wake+4n} 0 {t_wake+4.5n} 1)
 BGEN gen 0 v=v(amp)*v(key)*v(data)*sin(2*pi*50e9*time)
 RGEN gen primin 50
 VPROBE primin prim 0
@@ -117,7 +118,7 @@ set xtrtol=7
 * half of the "1" bits of the t_window that ends there, the measure the post
 * script applies to the last whole period. That window starts at 35 ns, about
 * 33 ns after EN, when the bias lines (about 24 ns after EN at every corner)
-* and the detector's input behind them have settled, and 5 ns after the
+* and the detector's input behind them have settled, and 2.5 ns after the
 * carrier's key. The power of a "1" hardly depends on the bits around it,
 * because the balun's time constants are a few picoseconds. The power is
 * formed on the simulator's own points before it goes onto the grid, as the

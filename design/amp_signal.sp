@@ -1,7 +1,7 @@
 wairx amplifier alone: gain1's input, the loop's range, and every tail at full signal
 
 .include ip/wairx_amp.spice
-.param vdet={vdd-0.2} vsen={vdd-0.27}
+.param vdet={vdd-0.32} vsen={vdd-0.27}
 
 * SUPPLIES
 VSUP vdd 0 {vdd}

@@ -16,7 +16,7 @@ xpsrc ibias pgate vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 xbias vdd 0 ibias bias_on bias_off vbn vbp wairx_bias
 
 * FORCED OFFSET
-vdet det 0 {vdd-0.2}
+vdet det 0 {vdd-0.32}
 voffp detp det 0
 voffn det detn 0
 rdref detp dref 250

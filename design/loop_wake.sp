@@ -4,8 +4,8 @@ wairx offset loop: residue when FAST falls after a run of seven ones
 .include ip/wairx_amp.spice
 .option method=gear reltol=1e-4
 
-.param step=0.035
-.param drop=0.2
+.param step=0.052
+.param drop=0.32
 .param bitrate=5e9
 .param tbit={1/bitrate}
 .param tdata=0.2n
@@ -49,9 +49,9 @@ ADATA [dq7] [data] bench_dac
 * The detected envelope through the detector's output resistance; a "1" pulls
 * DOUT below DREF by the step.
 BDOUT dsrc 0 v={vdd - drop - step*v(data)}
-RDOUT dsrc dout 1k
+RDOUT dsrc dout 1.9k
 VDREF rsrc 0 {vdd - drop}
-RDREF rsrc dref 1k
+RDREF rsrc dref 1.9k
 
 * AMPLIFIER WITH ITS LOOP CLOSED
 VFAST fastin 0 pwl(0 {vdd} {tfall} {vdd} {tfall+30p} 0)

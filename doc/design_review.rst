@@ -135,8 +135,11 @@ schematic.
      - medium
      - The chain bench ends the hold on a run of seven ones. The filter is
        ahead of the sense stages and its fast crossover is 8 to 28 MHz, so
-       the correction that such a run makes stays at 2.5 to 6.8% of the
-       swing when FAST falls (``design/loop_wake.sp``).
+       the correction that such a run makes stays at 2.4 to 5.9% of the
+       swing when FAST falls (``design/loop_wake.sp``). The chain wakes in
+       49 to 81 ns; windows at one PRBS phase stand 10 to 14% off centre
+       just after FAST falls, so the wake figure moves in steps of one PRBS
+       period.
      - Chain ``wake_ns`` and ``errors`` at every corner;
        ``design/loop_wake.sp``.
    * - C3
@@ -150,10 +153,11 @@ schematic.
      - The chain gives 22 to 61 mV per pin against 400 mV; S 18.5 mV, k 0.68,
        A 8.0 and G 0.55 predict 55 mV at tt, and gain4 never limits.
      - high
-     - The gain product S k A G budgeted at every corner. As built: S 27 to
-       42 mV, k 0.71 to 0.82, A 11.3 to 21.1, G 0.57 to 0.75 (design benches,
-       schematic). The swing row stays open after two recorded attempts; see
-       ``doc/failures.md`` (swing, attempts 1 and 2).
+     - The gain product S k A G budgeted at every corner. As built: S 40 to
+       63 mV, k 0.63 to 0.75, A 11.2 to 20.1, G 0.60 to 0.81 (design benches,
+       schematic). The swing is 194 to 418 mV, met at ss_cold and ff_cold;
+       the row stays open after three recorded attempts; see
+       ``doc/failures.md`` (swing, attempts 1 to 3).
      - Chain ``swing_mv`` at every corner; ``make design`` (S, k, A, G,
        driven swing).
    * - V2
@@ -163,9 +167,11 @@ schematic.
      - The dummy's gates sit on DGATE, the midpoint of a second 1.4 kohm
        pair from the RF gates, so DREF follows the gates' common-mode error
        instead of being held still; k rose by 0.01 to 0.016. The common mode
-       is still 1.2 to 1.6 mV low 200 ps after the edge, and k is 0.71 to
-       0.82. With an ideal common mode at the gates k is 0.90 at tt, the
-       ceiling that the balun and the DOUT pole leave. Open.
+       is still 1.2 to 1.7 mV low 200 ps after the edge. With an ideal
+       common mode at the gates k was 0.90 at tt on the 1.2 kohm load, the
+       ceiling that the balun and the DOUT pole left. The 1.9 kohm load
+       trades k (now 0.63 to 0.75) for S, because the chain does not limit
+       (V7). Open.
      - ``design/det.sp`` (``k_one``, ``k_zero``, ``cm_err_mv``,
        ``dref_move_mv``); chain ``wake_ns``.
    * - V3
@@ -174,21 +180,23 @@ schematic.
        loading of gain1 were sized from it.
      - high
      - Every RF unit of the detector, dummy and replica is its own instance
-       (14 units of 4 um a side). The detector-to-dummy offset is 6.3 to
-       6.6 mV sigma over 60 samples at tt, ff_hot and ss_cold, so the range
-       must cover about 42 mV (3 sigma and half the largest step). The
-       feedback pair covers 58 to 68 mV at gain1's input but adds 15.7 to
-       17.5 fF to each of gain1's outputs, above the 15 fF asked; open.
+       (14 units of 4 um a side). With the 1.9 kohm load the
+       detector-to-dummy offset is 9.3 to 9.8 mV sigma over 60 samples at
+       tt, ff_hot and ss_cold, so the range must cover about 60 mV at
+       ss_cold (3 sigma and half the largest step). The feedback pair covers
+       61 to 80 mV at gain1's input, and +-60 mV forced there is corrected at
+       every corner. With 8 um PMOS sources its devices add 13.1 to 14.9 fF
+       to each of gain1's outputs, within the 15 fF asked.
      - Offset row (60 samples); ``design/amp_signal.sp`` (``loop_cap_ff``,
        ``loop_range_mv``).
    * - V4
      - The buffer's tails leave saturation at the ss corners; 10.3 mA and
        354 mV per pin driven hard at ss_hot.
      - high
-     - 18 mA with 100 um outer devices at 0.13 um and 130 um inner devices
-       at 0.2 um: 499 to 575 mV driven hard at every corner and 459 mV at
+     - 18 mA with 100 um outer and 130 um inner devices at 0.13 um, each
+       two units: 526 to 625 mV driven hard at every corner and 486 mV at
        the ss_bcs crossing. The tails still leave saturation when driven hard
-       at the ss corners (76 and 95 mV of drain); that is open.
+       at the ss corners (54 and 80 mV of drain); that is open.
      - ``design/limiter.sp`` (``buffer_swing_mv``, ``buffer_tail_ma``) at
        every corner.
    * - V5
@@ -200,7 +208,10 @@ schematic.
        keyed off where nothing is measured, a shorter calibration window and
        a shorter run took a run at tt from 47.6 CPU-minutes (``.ci/run`` of
        26c4201) to 19.9 (``.ci/run`` of bf1dc3d) with the swing within 0.9%.
-       The 15-minute target is not met.
+       Keying the carrier on after the second wake cut the time points by
+       7.4% more at the same figures. A run at tt costs 17.3 CPU-minutes
+       with one other run beside it and about 22 on a full machine; the
+       15-minute target is not met.
      - ``.ci/run`` prints each chain run's ``cpu_min`` and its wall time.
    * - V6
      - The bandwidth row reads 3.37 to 3.79 GHz with stages at 8 to 10 GHz.
@@ -213,20 +224,27 @@ schematic.
        rectified current over the node capacitance.
      - high
      - gain1 cut to a 12 um pair (19 fF), a narrower cascode and an rppd
-       base load: DOUT near 38 fF, S times the pole 98 to 120 mV GHz against 132.
-       Open.
+       base load: DOUT near 40 fF, S times the pole 86 to 110 mV GHz against
+       132; open. The finding holds for S times the pole, but the chain does
+       not limit at -18 dBm, so its swing follows S k: a 1.9 kohm load (pole
+       1.7 to 2.2 GHz) raised S k by 31 to 36% over 1.2 kohm and, with the
+       buffer change of swing, attempt 3, the swing by 21 to 43%.
      - ``design/det.sp`` (``step_pole_mv_ghz``), ``design/det_cap.sp``.
    * - V8
      - Isolated bits lie only (k - 0.5) S from the centred threshold.
      - medium
      - k defined one bit after a carrier edge on isolated bits and printed
-       for both polarities; it is 0.70 to 0.80, below the 0.9 budget.
+       for both polarities; it is 0.63 to 0.75, below the 0.9 budget, and
+       the isolated bits lie (k - 0.5) S = 7.5 to 10.7 mV from the
+       threshold, against 7.8 to 9.7 mV with the 1.2 kohm load. No bit
+       error at any corner.
      - ``design/det.sp``; chain ``eye_mv`` and ``errors``.
    * - V9
      - gain1 to gain3 cannot give 12 within the bandwidth, so the product
        must come from the detector and the buffer too.
      - high
-     - A of the four stages is 11.3 to 21.1 (ff_hot short of 12). Wider
+     - A of the four stages is 11.2 to 20.1 (ss_hot and ff_hot short of
+       12). Wider
        stages cost the bandwidth row, and a stage bias that rises with
        temperature failed the start-up row. The swing row at the hot corners
        is short as stated.
@@ -234,24 +252,24 @@ schematic.
    * - V10
      - The triode load's drop moves twofold over corners.
      - medium
-     - An rppd base load with a replica-set current: the drop is 188 to
-       224 mV (mean 213 mV, -12% to +5%). The DL bits switch triode PMOS
-       legs across it.
+     - An rppd base load with a replica-set current: the drop is 291 to
+       339 mV (mean 323 mV, -10% to +5%), and 273 to 392 mV at the
+       crossings. The DL bits switch triode PMOS legs across it.
      - ``design/det.sp`` (``drop_mv``); ``design/amp_signal.sp`` (tail
        drains).
    * - V11
      - Higher stage gain raises the loop gain: at ff_cold T would reach 86
        to 113 and break the droop and phase-margin limits.
      - high
-     - The loop gain was raised on purpose, to 97 to 291, for the offset
+     - The loop gain was raised on purpose, to 99 to 299, for the offset
        row. The filter now sits ahead of the two sense stages, so they see
        only the mean of gain4's output and the loop centres the level
        rather than the sign (two sense stages behind the filter limited on
        the data, and the chain made bit errors in the sign-off run of
        5c126be). A 10 pF filter puts the fast crossover at 8 to 28 MHz
-       with 63.7 degrees or more, and the slow pole at 17 to 27 kHz.
-       At the crossings T spans 40 to 599 and the fast margin falls to
-       48 to 52 degrees at 1.32 V and -40 C; that is listed in
+       with 63.3 degrees or more, and the slow pole at 17 to 27 kHz.
+       At the crossings T spans 41 to 612 and the fast margin falls to
+       47 to 52 degrees at 1.32 V and -40 C; that is listed in
        ``signoff/pending`` (crossing_loop_pm), not mended.
      - Rows loop_pm_fast, loop_pm_slow and slow_pole at every corner;
        ``design/loop_parts.sp``; ``design/loop_wake.sp``; ``make crossings``.

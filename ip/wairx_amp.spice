@@ -4,7 +4,7 @@
 * GAIN CHAIN
 * gain2 and gain3 widen by about 1.43 a stage toward the buffer, so that each drives
 * a load in proportion to its own current. gain4 has twice gain3's current, because
-* it drives the buffer's 160 fF input, and its loads set its limit at about 0.55 V
+* it drives the buffer's 166 fF input, and its loads set its limit at about 0.55 V
 * differential. Its pair runs at a lower density than the others, since gain4 is
 * the fastest stage and the extra gain costs least there.
 * gain1 is small because it is the detector's load (19 fF from DOUT); it runs at

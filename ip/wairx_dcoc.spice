@@ -56,13 +56,14 @@ XCGP GOP VSS cap_cmim w=5u l=5u mm_ok=1 ; about 40 fF holds the gate: 3.14 GHz a
 XCGN GON VSS cap_cmim w=5u l=5u mm_ok=1 ; matched to XCGP
 
 * FEEDBACK PAIR
-* Small PMOS sources carry 60% of the pair's standing current, because through
-* gain1's loads all of it would take 65 mV of gain2's headroom. Larger sources
-* would pass the 15 fF allowed on each of gain1's outputs.
+* Small PMOS sources carry 40% of the pair's standing current, because through
+* gain1's loads all of it would take 65 mV of gain2's headroom. At 12 um they
+* carried 60% but put 15.8 to 17.5 fF of loop devices on each of gain1's outputs,
+* against the 15 fF allowed; at 8 um it is 13.1 to 14.9 fF.
 XFBP INJP GOP FTAIL VSS sg13_lv_nmos w=8u l=0.13u ng=2 ; two fingers on one shared drain, small on gain1's output
 XFBN INJN GON FTAIL VSS sg13_lv_nmos w=8u l=0.13u ng=2 ; matched to XFBP
-XFTAIL FTAIL VBN VSS VSS sg13_lv_nmos w=10u l=0.26u ng=2 ; 0.25 mA from VBN, at least +-58 mV at gain1's input
-XFSRCP INJP VBP VDD VDD sg13_lv_pmos w=12u l=0.26u ng=2 ; 75 uA from VBP, 8 fF on gain1's output
-XFSRCN INJN VBP VDD VDD sg13_lv_pmos w=12u l=0.26u ng=2 ; matched to XFSRCP
+XFTAIL FTAIL VBN VSS VSS sg13_lv_nmos w=10u l=0.26u ng=2 ; 0.25 mA from VBN, at least +-61 mV at gain1's input
+XFSRCP INJP VBP VDD VDD sg13_lv_pmos w=8u l=0.26u ng=2 ; 50 uA from VBP
+XFSRCN INJN VBP VDD VDD sg13_lv_pmos w=8u l=0.26u ng=2 ; matched to XFSRCP
 
 .ends wairx_dcoc

@@ -24,7 +24,7 @@ XMoff VGATE BIAS_OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; power-down pull-
 * (DGATE), which follows the gates' common mode and carries no current from VGATE, so DREF
 * moves with that error and more of the step arrives within the bit. The two pairs together
 * load the balun like the single 0.7 kohm pair they replace.
-XRgp RFP VGATE VSS rppd w=0.5u l=2.55u ; 1.4 kohm, low enough to settle within 6 ns of BIAS_ON
+XRgp RFP VGATE VSS rppd w=0.5u l=2.55u ; 1.4 kohm, the cell settles within 6.3 ns of BIAS_ON
 XRgn RFN VGATE VSS rppd w=0.5u l=2.55u ; matched to XRgp
 XRsp RFP DGATE VSS rppd w=0.5u l=2.55u ; 1.4 kohm, sets how fast DGATE follows the gates
 XRsn RFN DGATE VSS rppd w=0.5u l=2.55u ; matched to XRsp
@@ -86,8 +86,12 @@ XMc DOUT VCAS TAP VSS sg13_lv_nmos w=6u l=0.13u ng=2 ; about 32 uA/um, narrow fo
 * LOAD
 * The base load is rppd, so the drop is the replica-set current times a resistor and holds over
 * the corners without a servo. The DL bits switch triode PMOS legs across it, and code 000,
-* every leg off, is the most sensitive.
-XMR0 VDD DOUT VSS rppd w=2u l=9.5u ; 1.2 kohm, 0.23 V at code 000, 2 um wide for matching
+* every leg off, is the most sensitive. The step times the DOUT pole is fixed by the rectified
+* current, but the chain does not limit, so its swing follows the part of the step reached
+* within a bit: at 1.9 kohm the pole is 1.7 to 2.2 GHz (2.1 to 2.8 time constants a bit), S k
+* is 31 to 36% above that of 1.2 kohm, and the isolated bits lie within 7% as far from the
+* threshold (design/det.sp).
+XMR0 VDD DOUT VSS rppd w=2u l=14.5u ; 1.9 kohm, 0.34 V at code 000 at tt, 2 um wide for matching
 XL1 DOUT SEL0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; binary leg 1x, about 8 kohm
 XL2 DOUT SEL1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; binary leg 2x
 XL3 DOUT SEL2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ; binary leg 4x
@@ -122,7 +126,7 @@ XDn11 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn
 XDn12 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn12
 XDn13 TAPREF DGATE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=0 ; copy of XMn13
 XDc DREF VCAS TAPREF VSS sg13_lv_nmos w=6u l=0.13u ng=2 ; copy of XMc
-XDR0 VDD DREF VSS rppd w=2u l=9.5u ; copy of XMR0
+XDR0 VDD DREF VSS rppd w=2u l=14.5u ; copy of XMR0
 XDL1 DREF SEL0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ; copy of XL1
 XDL2 DREF SEL1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ; copy of XL2
 XDL3 DREF SEL2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ; copy of XL3

@@ -1,44 +1,45 @@
 # Design benches
 
-These benches check each block against its budget with its real neighbour as load. They are not locked rows. Every figure below is one `signoff sim design/CONFIG.toml BENCH --corner CORNER` run on the schematic of the netlists committed with this file (no layout exists yet), the runs that `make design` makes, here run four at a time. The crossings come from `make crossings` and the mismatch runs from `make mismatch`, both on the same netlists.
+These benches check each block against its budget with its real neighbour as load. They are not locked rows. Every figure below is one `signoff sim design/CONFIG.toml BENCH --corner CORNER` run on the schematic of the netlists committed with this file (no layout exists yet), the runs that `make design` makes, here run three at a time. The crossings come from `make crossings` and the mismatch runs from `make mismatch`, both on the same netlists.
 
 ## Gain product
 
-The swing is the product S k A G. The budget asked for S of at least 40 mV, k of at least 0.9, A of at least 12 and G of at least 1.0, which predicts 430 mV per pin at ss_hot. The built chain falls short on S, k and G at most corners, and on A at the hot corners, as the table shows. The buffer's gain is bounded by the offset row, because its pairs sit outside the offset loop, and by the bandwidth row, because its input loads gain4 (`doc/failures.md`).
+The swing is the product S k A G. The budget asked for S of at least 40 mV, k of at least 0.9, A of at least 12 and G of at least 1.0, which predicts 430 mV per pin at ss_hot. The chain does not limit at -18 dBm except near ss_cold and ff_cold, so its swing follows S k rather than S times the pole: the detector's load is now 1.9 kohm, which puts the DOUT pole near 2 GHz and raised S k by 31 to 36% over the 1.2 kohm load (`doc/failures.md`). The built chain still falls short on k and G at every corner and on A at the hot corners. The buffer's gain is bounded by the offset row, because its pairs sit outside the offset loop, by the pins' headroom at ff, and by the bandwidth row, because its input loads gain4.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Budget |
 |---|---|---|---|---|---|---|
-| S, detector step (mV) | 35.0 | 42.3 | 34.9 | 33.3 | 26.9 | 40 |
-| DOUT pole with gain1 as load (GHz) | 3.20 | 2.85 | 2.81 | 3.60 | 3.67 | 3.3 |
-| S times the pole (mV GHz) | 112 | 121 | 98 | 120 | 99 | 132 |
-| k, isolated "1" | 0.77 | 0.71 | 0.73 | 0.79 | 0.79 | 0.9 |
-| k, isolated "0" | 0.79 | 0.74 | 0.75 | 0.81 | 0.82 | 0.9 |
-| A, DOUT-DREF to gain4's output | 16.2 | 21.1 | 12.1 | 19.2 | 11.3 | 12 |
+| S, detector step (mV) | 51.9 | 63.3 | 51.7 | 49.8 | 40.0 | 40 |
+| DOUT pole with gain1 as load (GHz) | 1.92 | 1.69 | 1.66 | 2.21 | 2.24 | 3.3 |
+| S times the pole (mV GHz) | 100 | 107 | 86 | 110 | 90 | 132 |
+| k, isolated "1" | 0.69 | 0.63 | 0.64 | 0.72 | 0.72 | 0.9 |
+| k, isolated "0" | 0.71 | 0.66 | 0.67 | 0.74 | 0.75 | 0.9 |
+| S k, isolated "1" (mV) | 35.6 | 40.0 | 33.4 | 35.6 | 29.0 | 36 |
+| A, DOUT-DREF to gain4's output | 15.8 | 20.1 | 11.3 | 19.0 | 11.2 | 12 |
 | gain4 limit, differential (mV) | 559 | 550 | 551 | 554 | 549 | 450 to 550 |
-| G, per pin for each volt (small signal) | 0.68 | 0.65 | 0.57 | 0.75 | 0.63 | 1.0 |
-| Buffer swing per pin, driven hard (mV) | 575 | 549 | 501 | 574 | 499 | 440 |
-| Bandwidth row (GHz) | 3.33 | 3.37 | 3.18 | 3.17 | 3.05 | 3.0 (aim 3.15) |
+| G, per pin for each volt (small signal) | 0.73 | 0.69 | 0.60 | 0.81 | 0.68 | 1.0 |
+| Buffer swing per pin, driven hard (mV) | 615 | 563 | 526 | 625 | 533 | 440 |
+| Bandwidth row (GHz) | 3.33 | 3.37 | 3.19 | 3.17 | 3.05 | 3.0 (aim 3.15) |
 
 S, the pole, k and the drop come from `design/det.sp` and `design/det_ac.sp`, A from `design/amp_chain.sp` (it equals `gain_to_buffer_input` of `bench/bandwidth.sp`), the limit, G and the driven swing from `design/limiter.sp`, and the bandwidth row from `bench/bandwidth.sp`.
 
 ## Detector (`design/det.sp`, `design/det_wake.sp`, `design/det_ac.sp`, `design/det_cap.sp`, `design/det_pd.sp`)
 
-The generator is calibrated to -18 dBm into the bench balun (delivered -17.98 to -18.00 dBm). An isolated "1", 2.5 ns of carrier and an isolated "0" follow. Code 000 is used throughout. The dummy's gates sit on DGATE, the midpoint of a second resistor pair from the RF gates, so DREF follows the gates' common-mode error after a carrier edge.
+The generator is calibrated to -18 dBm into the bench balun (delivered -17.99 to -18.00 dBm). An isolated "1", 2.5 ns of carrier and an isolated "0" follow. Code 000 is used throughout. The dummy's gates sit on DGATE, the midpoint of a second resistor pair from the RF gates, so DREF follows the gates' common-mode error after a carrier edge.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | Gate amplitude, differential peak (mV) | 92 | 90 | 95 | 86 | 91 |
-| Gate common-mode dip at the edge (mV) | 2.30 | 2.71 | 2.29 | 2.29 | 1.96 |
-| Common-mode error 200 ps after the edge (mV) | 1.42 | 1.63 | 1.45 | 1.33 | 1.16 |
-| DREF movement (mV) | 3.9 | 4.8 | 3.7 | 4.1 | 3.1 |
-| Load drop (mV) | 226 | 194 | 220 | 216 | 223 |
+| Gate common-mode dip at the edge (mV) | 2.29 | 2.71 | 2.28 | 2.29 | 1.96 |
+| Common-mode error 200 ps after the edge (mV) | 1.48 | 1.69 | 1.50 | 1.39 | 1.22 |
+| DREF movement (mV) | 5.9 | 7.4 | 5.7 | 6.0 | 4.5 |
+| Load drop (mV) | 339 | 291 | 330 | 323 | 334 |
 | Input capacitance, series (fF) | 36.6 | 37.1 | 34.8 | 39.5 | 37.2 |
-| Capacitance at DOUT, detector / gain1 (fF) | 14.1 / 18.8 | 12.8 / 20.1 | 13.6 / 19.3 | 14.0 / 19.4 | 13.8 / 18.7 |
-| Settling after BIAS_ON, within 1 mV (ns) | 5.5 | 5.8 | 5.2 | 5.7 | 4.0 |
-| Cell current (mA) | 0.48 | 0.36 | 0.42 | 0.51 | 0.52 |
+| Capacitance at DOUT, detector / gain1 (fF) | 15.1 / 19.0 | 13.7 / 21.7 | 14.7 / 20.3 | 14.9 / 19.1 | 14.7 / 18.4 |
+| Settling after BIAS_ON, within 1 mV (ns) | 6.0 | 6.3 | 5.7 | 6.1 | 4.4 |
+| Cell current (mA) | 0.48 | 0.36 | 0.41 | 0.51 | 0.52 |
 | Leakage with BIAS_ON low (uA) | 0.001 | 0.000 | 0.001 | 0.004 | 0.043 |
 
-The drop is 216 mV on average and within -10% to +5% of it over the corners. With the dummy on DGATE, k rose by 0.01 to 0.016 and S by 1 to 2.5% against the dummy on VGATE; DREF now moves a little more, with the error it makes up for. Two experiments with behavioural sources (not in the IP, not committed) bound what is left: an ideal common mode at the pair's gates gives k of 0.90 at tt, so the balun and the DOUT pole alone hold k near 0.9, and an ideal copy of the gate common mode on the dummy's gates gives 0.86.
+The drop is 323 mV on average and within -10% to +5% of it over the corners. Against the 1.2 kohm load, S rose by 48 to 50% and k fell by 0.07 to 0.09; the isolated bits lie (k - 0.5) S = 7.5 to 10.7 mV from the threshold, against 7.8 to 9.7 mV with 1.2 kohm. gain1's input capacitance rose by 1 to 2 fF at the ss corners, where its input common mode is 0.1 V lower. With the dummy on DGATE, k rose by 0.01 to 0.016 and S by 1 to 2.5% against the dummy on VGATE (runs on the 1.2 kohm load); DREF moves with the error it makes up for. Two experiments with behavioural sources on the 1.2 kohm load (not in the IP, not committed) bound what is left there: an ideal common mode at the pair's gates gives k of 0.90 at tt, and an ideal copy of the gate common mode on the dummy's gates gives 0.86.
 
 ## Gain stages (`design/amp_chain.sp`, `design/amp_signal.sp`, `design/stage.sp`)
 
@@ -46,31 +47,31 @@ The four stages in place, from the detector to the buffer, with the loop's devic
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Stage gains, gain1 / gain2 / gain3 / gain4 | 1.69 / 2.04 / 2.09 / 2.25 | 1.80 / 2.14 / 2.26 / 2.42 | 1.55 / 1.89 / 1.97 / 2.09 | 1.77 / 2.11 / 2.17 / 2.37 | 1.54 / 1.87 / 1.91 / 2.06 |
-| Stage bandwidths in place (GHz) | 4.5 / 5.1 / 4.8 / 5.2 | 4.1 / 4.6 / 4.5 / 4.5 | 4.1 / 4.6 / 4.4 / 4.8 | 4.6 / 5.5 / 5.0 / 5.6 | 4.7 / 5.6 / 5.0 / 6.1 |
-| gain2 x gain3 x gain4 | 9.6 | 11.7 | 7.8 | 10.9 | 7.3 |
-| Peaking of the chain (dB) | 0.93 | 1.49 | 0.57 | 1.33 | 0.59 |
-| gain1 input from DOUT (fF) | 18.3 | 19.5 | 18.9 | 18.9 | 18.3 |
-| Loop devices on each gain1 output (fF) | 16.4 | 15.8 | 15.7 | 17.5 | 17.2 |
-| Loop range at gain1's input (mV) | 62 | 58 | 68 | 59 | 68 |
-| Tail drains at balance, gain1 to gain4 (mV) | 276 / 288 / 335 / 326 | 165 / 146 / 197 / 182 | 177 / 187 / 228 / 215 | 393 / 411 / 459 / 451 | 417 / 446 / 494 / 487 |
-| Tail current against a saturated copy, full signal | 1.03 / 0.86 / 0.90 / 1.29 | 0.90 / 0.75 / 0.83 / 1.19 | 0.92 / 0.76 / 0.83 / 1.19 | 1.10 / 0.92 / 0.96 / 1.37 | 1.13 / 0.94 / 0.97 / 1.36 |
-| Stages and buffer (mW) | 37.7 | 27.6 | 28.2 | 46.2 | 47.6 |
+| Stage gains, gain1 / gain2 / gain3 / gain4 | 1.65 / 2.04 / 2.09 / 2.25 | 1.70 / 2.18 / 2.25 / 2.42 | 1.42 / 1.93 / 1.97 / 2.09 | 1.75 / 2.12 / 2.17 / 2.37 | 1.53 / 1.87 / 1.91 / 2.06 |
+| Stage bandwidths in place (GHz) | 4.5 / 5.1 / 4.8 / 5.2 | 4.1 / 4.6 / 4.5 / 4.5 | 4.1 / 4.6 / 4.4 / 4.7 | 4.7 / 5.5 / 5.0 / 5.5 | 4.7 / 5.6 / 4.9 / 6.0 |
+| gain2 x gain3 x gain4 | 9.6 | 11.9 | 7.9 | 10.9 | 7.3 |
+| Peaking of the chain (dB) | 0.94 | 1.58 | 0.58 | 1.35 | 0.60 |
+| gain1 input from DOUT (fF) | 18.7 | 21.4 | 20.0 | 18.7 | 18.1 |
+| Loop devices on each gain1 output (fF) | 13.8 | 13.2 | 13.1 | 14.9 | 14.6 |
+| Loop range at gain1's input (mV) | 65 | 71 | 80 | 61 | 70 |
+| Tail drains at balance, gain1 to gain4 (mV) | 195 / 297 / 334 / 327 | 111 / 163 / 191 / 183 | 117 / 211 / 221 / 217 | 305 / 415 / 458 / 451 | 325 / 450 / 494 / 487 |
+| Tail current against a saturated copy, full signal | 0.96 / 0.86 / 0.90 / 1.29 | 0.71 / 0.79 / 0.82 / 1.19 | 0.76 / 0.79 / 0.82 / 1.18 | 1.05 / 0.92 / 0.96 / 1.37 | 1.08 / 0.94 / 0.97 / 1.36 |
+| Stages and buffer (mW) | 37.3 | 26.6 | 27.5 | 45.8 | 47.4 |
 
-The tails' saturation voltage is 179 to 242 mV, so every stage runs its tail in triode at ss_cold, and gain1 and gain2 at ss_hot. The full-signal ratio of gain1 and gain4 exceeds 1 where the stage's output common mode rises with the signal and the tail's drain with it. gain1 carries more current at a lower load than before (50 um tail, 0.45 kohm), which lowered the loop gain by about 10% at every corner and lifted the fast phase margin at ff_cold from 61.2 to 63.7 degrees; gain4 is 1.4 times wider at the same current density, and its pair runs at a lower density still (140 um).
+The tails' saturation voltage is 179 to 242 mV, so every stage runs its tail in triode at ss_cold, and gain1 and gain2 at ss_hot; gain1's tail sits lower than before (111 to 118 mV at the ss corners against 165 to 177), because the detector's larger drop lowers its input common mode, and at full signal it carries 0.71 to 0.76 of a saturated copy there. That cost gain1 about 5% of its gain at the ss corners and raised the loop's range there, which is referred to gain1's input. The chain's peaking at ss_cold rose from 1.49 to 1.58 dB with it. The full-signal ratio of gain1 and gain4 exceeds 1 where the stage's output common mode rises with the signal and the tail's drain with it. gain1 carries 52 uA/um into a 0.45 kohm load; gain4 is 1.4 times wider than gain3 at the same current density, and its pair runs at a lower density still (140 um).
 
 ## Buffer (`design/limiter.sp`)
 
-gain3 and gain4 into the buffer, with 50 ohm and 60 fF on each pin. The outer devices of the fT doubler (gates on the input) are 100 um at 0.13 um, and the inner ones (gates on the midpoint) 130 um at 0.2 um.
+gain3 and gain4 into the buffer, with 50 ohm and 60 fF on each pin. The outer devices of the fT doubler (gates on the input) are 100 um and the inner ones (gates on the midpoint) 130 um, all at 0.13 um, and each device is two interleaved units of half its width.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Current from VTERM (mA) | 17.7 | 14.2 | 14.4 | 19.7 | 19.9 |
-| Input capacitance (fF) | 159 | 158 | 145 | 177 | 159 |
-| Tail drain, driven hard (mV) | 185 | 76 | 95 | 310 | 318 |
-| Swing per pin from +-64 mV into gain3 (mV) | 356 | 387 | 275 | 404 | 276 |
+| Current from VTERM (mA) | 17.3 | 13.0 | 13.6 | 19.3 | 19.8 |
+| Input capacitance (fF) | 166 | 164 | 151 | 184 | 167 |
+| Tail drain, driven hard (mV) | 162 | 54 | 80 | 277 | 309 |
+| Swing per pin from +-64 mV into gain3 (mV) | 381 | 409 | 291 | 436 | 297 |
 
-The buffer's tails leave saturation when it is driven hard at both ss corners (saturation voltage 182 and 237 mV there). The kit's mismatch model draws a length error of about 2 nm for each instance whatever its area, which at short gates sets most of the buffer's own offset; in a 60-sample run of the buffer alone (a scratch deck, not committed) 0.2 um devices gave 2.7 mV sigma at the pins where 0.15 um devices of the same width and current gave 5.0 mV. The inner devices do not load the input, so they take the longer gate.
+The buffer's tails leave saturation when it is driven hard at both ss corners (saturation voltage 182 and 237 mV there), further than with 0.2 um inner devices (76 and 95 mV of drain then). The kit's mismatch model draws a length error of about 2 nm for each instance whatever its area, which at short gates sets most of the buffer's own offset; in a 60-sample run of the buffer alone (a scratch deck, not committed) 0.2 um devices gave 2.7 mV sigma at the pins where 0.15 um devices of the same width and current gave 5.0 mV. As one instance each, inner devices at 0.13 um failed the offset row (-21.8 mV at tt); as two units each, which is how a common-centroid pair is drawn, they pass it (18.4 mV), and the swing from +-64 mV rose by 6 to 8% at tt, ss_hot and ff_hot against 0.2 um inner devices.
 
 ## Bias (`design/bias.sp`)
 
@@ -86,35 +87,35 @@ The filter sits ahead of the two sense stages, so that they see only the mean of
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Loop gain T | 178 | 291 | 107 | 256 | 97 |
-| Fast-mode crossover (MHz) | 15.9 | 21.2 | 7.9 | 27.6 | 10.7 |
-| Slow-mode crossover (MHz) | 3.8 | 5.2 | 1.9 | 6.7 | 2.5 |
-| Phase margin, fast / slow (deg) | 72.7 / 82.4 | 65.6 / 78.6 | 80.6 / 86.2 | 63.7 / 77.7 | 79.3 / 85.7 |
+| Loop gain T | 181 | 299 | 111 | 260 | 99 |
+| Fast-mode crossover (MHz) | 16.2 | 21.8 | 8.2 | 27.9 | 10.9 |
+| Slow-mode crossover (MHz) | 3.9 | 5.3 | 1.9 | 6.8 | 2.6 |
+| Phase margin, fast / slow (deg) | 72.4 / 82.2 | 65.0 / 78.3 | 80.2 / 86.0 | 63.3 / 77.5 | 79.1 / 85.6 |
 | Slow pole (kHz) | 21.4 | 17.9 | 17.5 | 26.5 | 26.0 |
-| Residual at the buffer input with +-60 mV forced at gain1's input (mV) | 11.5 | 72.0 | 10.0 | 42.1 | 9.7 |
-| Feedback gate drive with +60 mV forced (mV) | 332 | 361 | 236 | 424 | 251 |
+| Residual at the buffer input with +-60 mV forced at gain1's input (mV) | 8.0 | 4.4 | 7.0 | 13.4 | 9.2 |
+| Feedback gate drive with +60 mV forced (mV) | 256 | 174 | 177 | 393 | 238 |
 
-The loop gain is 97 to 291, above the plan's 30 to 60, on purpose: the offsets ahead of gain1 reach the buffer input divided by T. The spread of about 3 comes in equal parts from the four stages and the sense stages, whose gain rises with cold. gain1's lower load resistance lowered both T and the loop's range: the feedback pair now covers 58 to 68 mV at gain1's input (`design/amp_signal.sp`), so +-60 mV is out of range at ss_cold and ff_cold, where the residual above shows the pair run out. What the range must cover is the detector-to-dummy offset (3 sigma of 19 to 21 mV at the three mismatch corners below) and half the largest step (21 mV at ss_cold), 42 mV in all. The feedback devices now take 15.7 to 17.5 fF off each of gain1's outputs (`loop_cap_ff`), against the 15 fF of the plan and the 13.7 fF that the earlier cut's table gave. The same figure reads 16.4 fF at tt on the netlists before gain1's change, so the rise came earlier; its cause was not isolated, and it is open.
+The loop gain is 99 to 299, above the plan's 30 to 60, on purpose: the offsets ahead of gain1 reach the buffer input divided by T. The spread of about 3 comes in equal parts from the four stages and the sense stages, whose gain rises with cold. The feedback pair covers 61 to 80 mV at gain1's input (`design/amp_signal.sp`, with gain1's input at the detector's new common mode, VDD - 0.32 V), and +-60 mV forced there is now corrected at every corner (the residual above; 72 and 42 mV at ss_cold and ff_cold with the 1.2 kohm detector load, whose higher input common mode gave gain1 more gm). What the range must cover is the detector-to-dummy offset (3 sigma of 28 to 29 mV at the three mismatch corners below, up from 19 to 21 mV with the 1.2 kohm load) and half the largest step (32 mV at ss_cold), 60 mV at ss_cold and about 53 mV at ff_cold, within the 71 and 61 mV there. The feedback devices take 13.1 to 14.9 fF off each of gain1's outputs (`loop_cap_ff`), within the 15 fF of the plan, since the PMOS sources that carry part of the pair's standing current were cut from 12 to 8 um (15.8 to 17.5 fF before).
 
-The wake bench drives gain1 from a stand-in of the detector (a 35 mV step through 1 kohm) with 5 Gb/s PRBS7, raises BIAS_ON at 2 ns from power-down so that the filter starts empty, and lets FAST fall one latency after a run of seven ones ends. It reads every 32-bit window at the pins from the window that ends at the switch on.
+The wake bench drives gain1 from a stand-in of the detector (a 52 mV step through 1.9 kohm, at VDD - 0.32 V) with 5 Gb/s PRBS7, raises BIAS_ON at 2 ns from power-down so that the filter starts empty, and lets FAST fall one latency after a run of seven ones ends. It reads every 32-bit window at the pins from the window that ends at the switch on.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Window offset that ends at the switch (% of swing) | -1.4 | -5.4 | -1.7 | -2.2 | 1.4 |
-| Window offset just after FAST falls (% of swing) | -4.5 | -5.2 | -2.8 | -6.7 | -2.4 |
-| Worst window after the switch (% of swing) | -4.6 | -5.4 | -3.0 | -6.8 | -2.5 |
+| Window offset that ends at the switch (% of swing) | -0.7 | -5.2 | -0.5 | -0.6 | 2.7 |
+| Window offset just after FAST falls (% of swing) | -4.1 | -5.9 | -3.2 | -4.9 | -2.4 |
+| Worst window after the switch (% of swing) | -4.2 | -5.9 | -3.3 | -5.1 | -2.6 |
 
-The plan's budget is 5%; ss_cold (5.4%) and ff_cold (6.8%) miss it, where T and the fast crossover are highest. The correction that a run of seven ones makes is the run's length over twice the closed loop's time constant, so a lower crossover would cut this residue and slow the settling from the empty filter, which the chain's wake also needs. The chain's wake row is met at every corner with this residue.
+The plan's budget is 5%; ss_cold (5.9%) and ff_cold (5.1%) miss it, where T and the fast crossover are highest. The correction that a run of seven ones makes is the run's length over twice the closed loop's time constant, so a lower crossover would cut this residue and slow the settling from the empty filter, which the chain's wake also needs. The chain's wake row is met at every corner with this residue (49 to 81 ns, `signoff run`). In the chain's waveform at tt and ss_cold (the sign-off runs, read by a scratch script that is not committed, with both loads) the 32-bit windows at one phase of the PRBS period stand 10 to 14% off centre, both just after FAST falls and one period later; the cause is taken to be intersymbol interference, through which a window's share of ones moves its mean, and it was not isolated. The eye measure's wake therefore moves in steps of one PRBS period (25.4 ns): it read 56 ns at tt with the 1.2 kohm load and 81 ns with this one.
 
 ## Mismatch (`make mismatch`, `bench/offset.sp`, 60 samples with the locked seeds)
 
 | Corner | Output offset, 3 sigma (mV) | Buffer input, sigma (mV) | Detector to dummy, sigma (mV) |
 |---|---|---|---|
-| tt (the locked row, `signoff sim signoff/wairx.toml offset --corner tt`) | 17.21 | 1.16 | 6.60 |
-| ff_hot (weakest loop gain, T 97) | 13.71 | 1.27 | 6.30 |
-| ss_cold | 17.56 | 1.05 | 6.27 |
+| tt (the locked row, `signoff run signoff/wairx.toml`) | 18.38 | 1.37 | 9.8 |
+| ff_hot (weakest loop gain, T 99) | 15.79 | 1.56 | 9.3 |
+| ss_cold | 18.15 | 1.19 | 9.4 |
 
-The buffer's outer devices keep the shortest gate for gain per fF of input, and its inner devices, which do not load the input, take 0.2 um, because the kit's per-instance length error sets most of the buffer's own offset at short gates. That bought a higher buffer gain (0.57 to 0.75 per pin) with a lower offset than the 0.15 um buffer had at 0.47 to 0.67. The dummy's gates on DGATE lowered the tt row further. The tt row is the figure of the locked bench; the other two are runs of `make mismatch` on the same netlists.
+The buffer's devices are two units each, so that each unit draws the kit's per-instance length error, and all take the shortest gate; that bought 6 to 8% more buffer gain (0.60 to 0.81 per pin) for 1.2 mV more of the tt row (17.2 mV with one instance each and 0.2 um inner devices). The detector-to-dummy offset grew with the load resistance, from 6.3 to 6.6 mV sigma to 9.3 to 9.8, and reaches the buffer input divided by the loop gain. The tt row is the figure of the locked bench; the other two are runs of `make mismatch` on the same netlists.
 
 ## Crossings (`make crossings`, `design/crossings.toml`)
 
@@ -122,16 +123,16 @@ Each block's shortest bench, run once outside CI at the crossings the specificat
 
 | Figure | ss_cold_hv | ff_hot_lv | ss_bcs | ff_wcs |
 |---|---|---|---|---|
-| Detector step (mV) | 46.4 | 26.0 | 27.6 | 41.6 |
-| S times the pole (mV GHz) | 134 | 93 | 103 | 115 |
-| Load drop (mV) | 244 | 209 | 182 | 261 |
+| Detector step (mV) | 69.3 | 38.6 | 41.3 | 62.2 |
+| S times the pole (mV GHz) | 122 | 82 | 92 | 106 |
+| Load drop (mV) | 366 | 313 | 273 | 392 |
 | Stage gain, gain2 with its loads | 2.42 | 1.73 | 1.60 | 2.46 |
 | Stage tail drain (mV) | 327 | 256 | 175 | 411 |
-| Buffer swing, driven hard (mV) | 685 | 459 | 459 | 640 |
+| Buffer swing, driven hard (mV) | 730 | 492 | 486 | 694 |
 | Bias settling (ns) | 18.4 | 18.5 | 20.4 | 17.0 |
-| Loop gain T | 508 | 68 | 40 | 599 |
-| Phase margin, fast mode (deg) | **51.9** | 82.7 | 86.8 | **47.6** |
+| Loop gain T | 517 | 70 | 41 | 612 |
+| Phase margin, fast mode (deg) | **51.5** | 82.5 | 86.7 | **47.0** |
 | Slow pole (kHz) | 17.9 | 26.0 | 25.9 | 17.8 |
-| Bandwidth row (GHz) | 3.60 | **2.87** | **2.89** | 3.51 |
+| Bandwidth row (GHz) | 3.59 | **2.87** | **2.90** | 3.51 |
 
-Two rows miss at a crossing. The fast-mode phase margin falls below 60 degrees where 1.32 V meets -40 C, because the four stages' gain and the sense stages' gain both rise with the supply and the cold, and T reaches 508 to 599; the fast crossover then reaches 35 to 39 MHz, where the first sense stage's output pole takes the phase. The bandwidth row falls below 3.0 GHz where the stages' current meets low-resistance passives at 85 C and 1.08 V. No block stopped working. Both cases are listed in `signoff/pending` with their figures; they were not mended in this cut. The buffer's driven swing, 380 mV at ss_bcs in the earlier cut, is now 459 mV, above the 440 mV budget, so that case is closed by the buffer's redesign.
+Two rows miss at a crossing, as in the earlier cut. The fast-mode phase margin falls below 60 degrees where 1.32 V meets -40 C, because the four stages' gain and the sense stages' gain both rise with the supply and the cold, and T reaches 517 to 612; the fast crossover then reaches 35 to 40 MHz, where the first sense stage's output pole takes the phase. The bandwidth row falls below 3.0 GHz where the stages' current meets low-resistance passives at 85 C and 1.08 V. No block stopped working. Both cases are listed in `signoff/pending` with their figures; they were not mended. The buffer's driven swing is 486 mV or more, above the 440 mV budget. The detector's drop spans 273 to 392 mV over the crossings, -15% to +21% of its mean at the locked corners.

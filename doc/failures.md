@@ -15,6 +15,7 @@ Figures in this section come from the design benches named, run with `signoff si
 - **A 0.5 pF capacitor on DREF lowered k from 0.75 to 0.65.** It cut DREF's movement from 3.8 to 1.7 mV but stretched it over 0.6 ns, well into the bit. Fix: removed; DREF moves 3 to 4 mV for about 100 ps, and no fix that keeps DREF still within the bit was found.
 - **Per-unit instances doubled the chain's cost.** 28 units of 2 um a side, each its own instance as mismatch requires, with 56 dummy and 22 replica units, made 134 RF instances where the first cut had six. Fix: 14 units of 4 um a side (67 RF instances, step 34.5 mV at tt against 34.9). Units of 8 um cut the gate swing from 92 to 84 mV and the step to 28 mV, so they were not kept.
 - **The chain would have cost 110 CPU-minutes or more at tt with 67 RF instances.** In the first CI run of this design no chain run had reached the end of its calibration at 59.4 ns after 23 CPU-minutes, so the run was stopped. The dummy and replica units carry no carrier, and the quasi-static model gives them the same operating point. A 36 ns chain run at reltol 1e-3 first seemed to move the step by 6% with it, but at that tolerance the delivered power itself moved by 8%. On `design/det.sp` (0.5 ps steps) the step, k and DREF's movement agree within 0.3% at tt and ss_hot. Fix: the dummy and replica take the quasi-static model (about a third off the cost), and the calibration covers half a PRBS period.
+- **The chain's swing followed S k, not S times the pole, and the 1.2 kohm load left part of it unused.** The budget held the DOUT pole near 3.3 GHz, because S times the pole is fixed by the rectified current. But the chain does not limit at -18 dBm, so its swing is the mean high less the mean low, which follows the part of the step reached within a bit, S k; a pole of 2 GHz still leaves 2.1 to 2.8 time constants in a bit. Fix: the base load rose from 1.2 to 1.9 kohm (0.34 V of drop at tt). On `design/det.sp` at every corner (schematic) S rose to 40 to 63 mV and k fell to 0.63 to 0.72, so S k rose by 31 to 36% (tt 35.6 mV against 27.0), and the isolated bits lie (k - 0.5) S = 7.5 to 10.7 mV from the threshold against 7.8 to 9.7 mV before. The pole is 1.66 to 2.24 GHz and S times the pole 86 to 110 mV GHz. The drop, 291 to 339 mV, puts gain1's tail further into triode at the ss corners (111 to 118 mV of drain), which cost gain1 about 5% of its gain there (`design/amp_chain.sp`). 1.6 kohm gave 20 to 23% at the four corners where it was run. Tried and not kept: gate bias resistors of 2.8 and 5.6 kohm, which raised the gate swing by 2 to 8% and S by 4 to 19%, but k fell as much (S k 25.3 to 27.2 mV at tt against 27.0).
 
 ### Gain stages and buffer
 
@@ -26,13 +27,14 @@ Figures in this section come from the design benches named, run with `signoff si
 - **A at ss_hot and ff_hot could not be raised within the bandwidth and peaking.** Wider gain2 and gain3 pairs (1.2 to 1.5 times) raised A at ss_hot by up to 30% but put the bandwidth row at 2.2 to 2.9 GHz, because their input loads gain1's output, the slowest node; scaling their cross-coupled capacitors with them peaked the chain by 6.4 dB at ss_cold; a wider gain4 with more cross-coupled capacitance gave 5 to 10% at the hot corners for a bandwidth below 3.05 GHz or 2.2 to 3.6 dB of peaking; 150 ohm of rppd in series with each cross-coupled capacitor cut the bandwidth to 2.45 GHz. Figures from `design/amp_chain.sp` and `bench/bandwidth.sp` (`signoff sim`, schematic) on those trial netlists, which are not committed. Kept: gain1 carries 20% more current into a 0.45 kohm load and gain2 and gain3 have slightly smaller cross-coupled capacitors, which leaves A within 1% and brings the peaking at ss_cold from 1.78 to 1.49 dB and the fast margin at ff_cold from 61.2 to 63.7 degrees.
 - **A stage bias that rises with temperature failed the start-up row.** Figures from `design/amp_chain.sp` and `bench/startup.sp` (`signoff sim`, schematic) on that netlist, which is not committed. A second tail on each stage, fed from a new line that carries a PTAT current minus a Vgs/R current, raised A at ss_hot by 21% (12.1 to 14.7) and held the cold corners near 21, but the line settled in 133 ns at ss_hot and about 200 ns at ss_cold, because at the cold corners it carries almost no current by design. A PTAT part alone raised ff_cold's A to 26.5, because the rppd corner moves a Delta-Vgs/R current 1.45 times between ss and ff. Not kept; a stronger core, or a kick that tracks the line's final value, is the way to try next.
 - **Wider inner pairs of the fT doubler (240 um)** lowered the gain and the driven swing at ff_hot to 398 mV. **Tails at 0.13 um** halved their current at the same gate voltage. Neither was kept, and the buffer's tails stay out of saturation at the ss corners with the pairs driven hard.
+- **The buffer's inner devices at 0.13 um failed the offset row as one instance each** (-21.8 mV, 3 sigma of 60 samples at tt, `bench/offset.sp`), though they gave 6 to 8% more gain per pin at the same current (`design/limiter.sp` at tt, ss_hot and ff_hot). Fix: each of the buffer's four devices is two units, drawn interleaved with its partner, each drawing the kit's per-instance length error; with both devices at 0.13 um the row reads 18.4 mV. Tails of 10.5 and 12 mA with them raised the swing from +-64 mV by 10 to 11% at tt but by 4.5% or less at ff_hot, where the pins fall and the outer devices leave saturation (12 mA with the 0.2 um inner devices cut it there by 14%), for up to 3.8 mW more; not kept.
 
 ### Offset loop
 
 - **Loop gain 14 to 33 after the stage gains rose, a spread of 2.3 over the corners.** Fix: 0.25 kohm of source degeneration and longer PMOS sources, whose output resistance rises with temperature, brought it to 30 to 54 with one sense stage.
 - **That loop gain left 3.2 mV sigma at the buffer input**, from the detector-to-dummy and gain1 offsets times A/T. Fix: a second sense stage raises T to 82 to 202, and the filter resistors are scaled by the same factor, so the crossovers stay at 13 to 30 MHz (fast) and 1.9 to 4.5 MHz (slow). The buffer input offset fell to 1.9 mV sigma. A second stage with 8 um pairs put a pole near 100 MHz and the fast phase margin fell to 37 degrees; 4 um pairs at 0.26 um fixed it (67 degrees or more).
-- **gain1's lower load cut the loop's range to 58 to 68 mV at gain1's input** (`design/amp_signal.sp`, `signoff sim` at every corner, schematic), so +-60 mV forced there leaves 72 mV at ss_cold and 42 mV at ff_cold at the buffer input (`design/loop_range.sp`). The feedback pair's gate drive reaches 361 to 424 mV there and it runs out. The range needed is the detector-to-dummy offset (3 sigma of 19 to 21 mV over 60 samples at tt, ff_hot and ss_cold) and half the largest step (21 mV at ss_cold), about 42 mV, which is covered. Not fixed; a wider feedback pair would add to gain1's load, below.
-- **The feedback devices take 15.7 to 17.5 fF off each of gain1's outputs** (`design/amp_signal.sp`, `loop_cap_ff`, every corner), against 15 fF in the plan and 13.7 fF in the earlier cut's table. The same bench gives 16.4 fF at tt on the netlists before gain1's change, so the rise came earlier; its cause was not isolated. Not fixed; the bandwidth row is met at 3.05 GHz or more with it.
+- **gain1's lower load cut the loop's range to 58 to 68 mV at gain1's input** (`design/amp_signal.sp`, `signoff sim` at every corner, schematic), so +-60 mV forced there leaves 72 mV at ss_cold and 42 mV at ff_cold at the buffer input (`design/loop_range.sp`). The feedback pair's gate drive reaches 361 to 424 mV there and it runs out. The range needed is the detector-to-dummy offset (3 sigma of 19 to 21 mV over 60 samples at tt, ff_hot and ss_cold) and half the largest step (21 mV at ss_cold), about 42 mV, which is covered. Fixed with the detector's 1.9 kohm load, which lowers gain1's input common mode and with it gain1's gm: the range is 61 to 79 mV (`design/amp_signal.sp` at VDD - 0.32 V, every corner) and +-60 mV forced at gain1's input leaves 4 to 14 mV at the buffer input. What it must cover grew with the step to about 60 mV at ss_cold (3 sigma of 28 to 29 mV of detector-to-dummy offset and half of a 63 mV step), within the 71 mV there.
+- **The feedback devices take 15.7 to 17.5 fF off each of gain1's outputs** (`design/amp_signal.sp`, `loop_cap_ff`, every corner), against 15 fF in the plan and 13.7 fF in the earlier cut's table. The same bench gives 16.4 fF at tt on the netlists before gain1's change, so the rise came earlier; its cause was not isolated. Fix: the PMOS sources that carry part of the pair's standing current are 8 um instead of 12 um and carry 40% of it instead of 60%, which adds 11 mV to gain1's drop; the loop devices now take 13.1 to 14.9 fF, and the bandwidth row at ff_hot rose from 3.02 to 3.05 GHz (`design/amp_signal.sp` at every corner, `bench/bandwidth.sp` at ff_hot and ss_hot, schematic).
 - **The residue when FAST falls grew from 4 to 6.5% to 18 to 28% of the swing** (`design/loop_wake.sp`) with the two-stage sense and the lower buffer gain together; the two were not run apart. The sense stages saturate on the limited data during the hold, so a run of seven ones moves the loop by a fixed large step rather than by one in proportion to the error. Fixed by the filter ahead of the sense stages (below).
 - **A 70 kohm sense load** raised T but lost the temperature compensation (24 to 84) and one sample saturated the sense stage. Not kept.
 - **The sense stages limited on the data, so the loop centred the sign and not the level** (chain bit errors in the sign-off run of 5c126be; see swing, attempt 1). Fix: the filter moved ahead of the sense stages, where it is passive and carries gain4's common mode to the sense gates, so the stages see only the mean. With that change alone (85 kohm, 565 kohm, 5 pF) the chain at tt made no bit error after EN + 100 ns, woke in 107.3 ns and gave 203.2 mV per pin (`signoff sim ... chain --corner tt`, schematic).
@@ -52,11 +54,12 @@ Figures in this section come from the design benches named, run with `signoff si
   - the carrier keyed off until 5 ns before the calibration window and in the sleep, a 6.4 ns calibration window and a run that ends 126 ns after the second EN: the calibrated amplitude moved by less than 0.01%;
   - a 10 ps ceiling, which binds only while the carrier is off.
   Together they cut the run at tt to 18.5 CPU-minutes (374 thousand iterations, with two to four other simulations running). On the netlists of swing, attempt 2 a run cost 19.5 to 22.8 CPU-minutes at the five corners, 19.9 at tt (`.ci/run` of bf1dc3d). trtol 15 (16.0 CPU-minutes) moved the swing by 2.3% and the delivered power by 0.18 dB, and trtol 25 (13.0) by 4.0% and 0.23 dB, so neither was kept; reltol of 1e-3 set after the calibration changed no iteration count. The 15-minute target is not met. Device evaluation at the carrier's step is the floor that is left.
+- **The carrier ran for 11 ns where nothing was measured.** It was keyed on 4 ns before the second wake, though the bias starts 6.6 ns after EN, and 5 ns ahead of the calibration window. Fix: it is keyed on 4 ns after the second wake and 2.5 ns ahead of the window. On the netlists of swing, attempt 3 the run at tt took 88.6 thousand time points against 95.6 thousand, with the swing (335.85 against 335.82 mV), the delivered power (-18.070 against -18.069 dBm), the wake and the errors unchanged (`signoff sim signoff/wairx.toml chain --corner tt`, schematic, in scratch copies of the tree). On the committed tree a chain run at tt cost 17.3 CPU-minutes with only its 10 Gb/s run beside it (18.2 for that run), and 21.0 to 22.7 at the five corners in `signoff run` with two more chain runs beside it on eight cores, so the figure rises by about a quarter when the machine is full. The 15-minute target is still not met.
 - **The 10 Gb/s run's delivered power read -17.73 dBm** once the trapezoidal rule took larger steps, against -18.00 +- 0.25, and the stretch row went unmeasured. The calibration multiplied the voltage and the current after putting each on the 1 ps grid, while the post script's waveform takes their product on the simulator's own points, and at the larger steps the two differ by about 0.1 dB. Fix: the calibration forms the product first, as the post script's waveform does; the 10 Gb/s run then reads -17.82 dBm and the 5 Gb/s run at tt -18.07 dBm (-17.97 before; `signoff sim signoff/wairx.toml chain --corner tt` on the netlists of swing, attempt 2, schematic). The 10 Gb/s run was already 0.2 dB high with gear (-17.81 dBm in the sign-off run of 174f1b6); that offset is not explained.
 
 ## Attempts on missed rows
 
-Each attempt names what changed and the figure at every corner from the run that gave it: `.ci/run` on a clean clone (`signoff run signoff/wairx.toml`, schematic), of commit 5c126be for the first attempts and of commit 174f1b6 for wake, attempt 2. Swing, attempt 2 comes from `signoff sim signoff/wairx.toml chain --corner CORNER` at each corner on the netlists and chain bench committed with it, the runs that `signoff run` repeats in CI.
+Each attempt names what changed and the figure at every corner from the run that gave it: `.ci/run` on a clean clone (`signoff run signoff/wairx.toml`, schematic), of commit 5c126be for the first attempts and of commit 174f1b6 for wake, attempt 2. Swing, attempt 2 comes from `signoff sim signoff/wairx.toml chain --corner CORNER` at each corner on the netlists and chain bench committed with it, the runs that `signoff run` repeats in CI. Swing, attempt 3 comes from `signoff run signoff/wairx.toml` (schematic) in a scratch copy of the tree, with the detector and buffer committed with it and the offset loop and chain bench of 0216a76.
 
 ### swing, attempt 1
 
@@ -73,6 +76,18 @@ The sign-off run of 174f1b6 changed only the offset loop (wake, attempt 2), not 
 ### swing, attempt 2
 
 What changed: the buffer's inner devices take a 0.2 um gate and its outer devices are 100 um at 0.13 um with 9 mA tails, so that its gain rose to 0.57 to 0.75 per pin while its own offset fell; gain4 is 1.4 times wider to drive the larger input; the dummy's gates follow the RF gates' common mode through DGATE (k 0.71 to 0.82, S 27 to 42 mV); gain1 carries more current into a lower load, which holds A (11.3 to 21.1) and the loop's margins. The chain bench now integrates with the trapezoidal rule and a shorter timeline, which moved the swing at tt by less than 1% on the earlier netlists. Swing per pin (mV): tt 253.6, ss_cold 333.5, ss_hot 150.5, ff_cold 317.6, ff_hot 141.1, against 211.2, 270.1, 119.5, 271.9 and 117.9 before. Bit errors after EN + 100 ns: 0 at every corner. Wake (ns): tt 56.3, ss_cold 56.6, ss_hot 25.4, ff_cold 57.3, ff_hot 30.5. Delivered power -17.99 to -18.09 dBm. The offset row reads 17.2 mV (3 sigma at tt), the bandwidth row 3.05 to 3.37 GHz. The swing rose by 20 to 26% but stays short by 1.2 to 2.8 times. At the hot corners A is 11 to 12 and the gate swing, the balun and the DOUT pole hold S k near 21 to 26 mV; the swing there would need a larger stage gain-bandwidth than the four stages reach at the bandwidth row, or a stage current that rises with temperature whose line starts within the start-up row (see the stage bias line above).
+
+### swing, attempt 3
+
+What changed: the detector's base load rose from 1.2 to 1.9 kohm (0.34 V of drop at tt), because the chain does not limit and its swing follows S k rather than S times the pole: S is 40 to 63 mV, k 0.63 to 0.75 and S k 31 to 36% higher, with the DOUT pole at 1.7 to 2.2 GHz (`design/det.sp`). The buffer's inner devices take 0.13 um like its outer ones, and each of its four devices is two interleaved units, so that the kit's per-instance length error averages over both: G is 0.60 to 0.81 per pin, 6 to 8% higher. Swing per pin (mV): tt 335.8, ss_cold 402.3, ss_hot 193.2, ff_cold 416.5, ff_hot 201.1, against 253.6, 333.5, 150.5, 317.6 and 141.1 before: met at ss_cold and ff_cold. Bit errors after EN + 100 ns: 0 at every corner. Wake (ns): tt 81.6, ss_cold 81.4, ss_hot 46.2, ff_cold 81.3, ff_hot 55.9, met at every corner, but one PRBS period later than before at tt, ss_cold and ff_cold (`doc/design_benches.md`, offset loop). Delivered power -17.99 to -18.09 dBm. The offset row reads 18.4 mV (3 sigma at tt), the bandwidth row 3.02 to 3.36 GHz, the power 38.8 mW, and the 10 Gb/s stretch eye fell from -111 to -266 mV (it gates nothing) with the slower DOUT pole. The row stays pending with these figures. Two changes committed with this attempt, the loop's 8 um PMOS sources (above) and the chain bench's later carrier key (chain bench), moved the swing by +0.2 to +0.5% in the sign-off run of the committed tree: tt 336.8, ss_cold 403.3, ss_hot 194.2, ff_cold 417.8, ff_hot 201.8 mV.
+
+Analysis. At tt and the hot corners the chain still does not limit. At ss_hot and ff_hot S k is 29 to 33 mV, A 11.2 to 11.3 and G 0.60 to 0.68 per pin, which gives about 200 mV, and 400 mV needs twice that product. Each factor is held by another row:
+
+- A by the four stages' gain-bandwidth at the bandwidth row, which is 3.02 GHz at ff_hot in that run (3.05 GHz with the loop's 8 um sources). Wider or longer-loaded stages, larger cross-coupled capacitors and gain4 variants all cost the row or peaked the chain (swing, attempt 2, and the stage entries above), and a stage current that rose with temperature failed the start-up row.
+- G by the offset row, now 18.4 mV against 20, and by the pins' headroom at ff, where more tail current lowers the gain.
+- S k by the rectified current into the DOUT node. A still larger load would put gain1's tail further into triode at ss and bring the isolated bits nearer the threshold.
+
+Closing the row at the hot corners needs more gain-bandwidth per stage than these resistive-load stages give at the bandwidth row, or a fifth stage, which the specification does not allow.
 
 ### wake, attempt 2
 
