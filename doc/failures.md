@@ -39,6 +39,7 @@ Figures in this section come from the design benches named, run with `signoff si
 - **A 70 kohm sense load** raised T but lost the temperature compensation (24 to 84) and one sample saturated the sense stage. Not kept.
 - **The sense stages limited on the data, so the loop centred the sign and not the level** (chain bit errors in the sign-off run of 5c126be; see swing, attempt 1). Fix: the filter moved ahead of the sense stages, where it is passive and carries gain4's common mode to the sense gates, so the stages see only the mean. With that change alone (85 kohm, 565 kohm, 5 pF) the chain at tt made no bit error after EN + 100 ns, woke in 107.3 ns and gave 203.2 mV per pin (`signoff sim ... chain --corner tt`, schematic).
 - **That filter left 9 to 11.5% of the swing when FAST fell at tt** (`design/loop_wake.sp`, fast crossover 26 MHz): the correction that a run of seven ones makes is the run's length over twice the closed loop's time constant. Fix: 10 pF and 282 kohm, a fast pole of 94 kHz; the residue is 2.7 to 7.7% at the five corners. 170 kohm with 5 pF slowed the sense gates' common mode, which charges through XRAP alone, and left 14 to 22% at tt; the capacitor was doubled instead of the resistor.
+- **The residue when FAST falls is 5.9% at ss_cold and 5.1% at ff_cold** (`design/loop_wake.sp`, every corner, schematic), against 5%, where T and the fast crossover are highest. A 100 kohm XRAP instead of 85 kohm lowered the fast crossover by 14 to 15% and the residue to 1.4 to 4.2% at tt, ss_hot, ff_cold and ff_hot, but raised it to 7.6% at ss_cold, where the sense gates' common mode charges through XRAP and had not settled when FAST fell (-8.7% in the window before the switch). Not kept; the residue stays open, and the chain's wake row is met with it.
 - **One mismatch sample in 60 put the first sense pair in triode** (offset bench, tt: 25.9 mV at the buffer input, the pair's drain at 0.54 V with 62 mV across it). The PMOS sources carried a fixed current against a 4 um tail, so the output common mode was their difference times 50 kohm, and the tail's mismatch alone moves it by about 70 mV sigma. Fix: PMOS loads that carry the whole tail current, with their gates at the mid-point of the output resistors. At 22 um they needed 0.58 V of gate drive, left 0.14 V across the pair and cut T to 55 at tt; at 88 um (weak inversion) T is 102 to 301 over the corners, and the second stage's pair was widened to 8 um to keep 0.1 V on its tail at ss_cold.
 - **The offset row read -20.6 to -23.3 mV with the first versions of the new loop** (60 samples at tt, buffer input 2.1 to 3.8 mV sigma). The first sense pair's offset stands at gain4's output, and the buffer's small-signal gain near balance (about 2.4 from differential input to differential output) carries it to the pins. Fix: a 32 um by 2 um pair and degeneration resistors of 16 times the area: -19.06 mV, buffer input 1.37 mV sigma. A 160 um pair gave -18.6 mV, so the rest is set by the buffer's own pairs. A current on gain1's output that started the threshold at half the step left that current divided by T at the pins, did not lower the residue, and was not kept.
 - **The bandwidth row fell from 3.17 to 2.86 GHz at ff_hot** once the feedback pair's gates moved from the 5 pF filter node to the second stage's 10 kohm loads: through the pair's Cgd, gain1's output moved its own gate and the pair fed it back. Fix: about 40 fF from each gate to VSS (3.14 GHz at ff_hot). 96 fF gave 3.21 GHz but left 59.0 degrees of fast phase margin at ff_cold; 40 fF leaves 62.7.
