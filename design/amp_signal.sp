@@ -1,7 +1,8 @@
 wairx amplifier alone: gain1's input, the loop's range, and every tail at full signal
 
 .include ip/wairx_amp.spice
-.param vdet={vdd-0.32} vsen={vdd-0.27}
+.include design/det_level.spice
+.param vdet={vdd-det_drop} vsen={vdd-0.27}
 
 * SUPPLIES
 VSUP vdd 0 {vdd}

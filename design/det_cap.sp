@@ -1,5 +1,7 @@
 wairx_det output capacitance by part
 
+.include design/det_level.spice
+
 * SUPPLY AND BIAS LINES
 Vdd VDD 0 {vdd}
 Ibn VDD VBN 100u
@@ -20,7 +22,7 @@ XDUT VDD 0 RFP RFN DOUT DREF DL0 DL1 DL2 VBN VBP BIAS_ON BIAS_OFF wairx_det
 Iout 0 DOUT dc 0 ac 1
 
 * GAIN1 AND GAIN2, INPUT HELD AT THE DETECTOR LEVEL
-Vref REFIN 0 {vdd-0.32}
+Vref REFIN 0 {vdd-det_drop}
 Vin GIN REFIN dc 0 ac 1
 XG1 VDD 0 REFIN GIN O1P O1N VBN BIAS_OFF wairx_gain wpair=12u ngpair=4 wtail=50u ngtail=10 lload=10.4u wcross=1.55u whead=380u nghead=38
 XG2 VDD 0 O1P O1N O2P O2N VBN BIAS_OFF wairx_gain wpair=42u ngpair=4 wtail=95u ngtail=19 lload=4.76u wcross=5.4u whead=600u nghead=60

@@ -1,6 +1,7 @@
 wairx offset loop range under a forced offset
 
 .include ip/wairx_amp.spice
+.include design/det_level.spice
 .option method=gear reltol=1e-4
 
 * SUPPLIES
@@ -16,7 +17,7 @@ xpsrc ibias pgate vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 xbias vdd 0 ibias bias_on bias_off vbn vbp wairx_bias
 
 * FORCED OFFSET
-vdet det 0 {vdd-0.32}
+vdet det 0 {vdd-det_drop}
 voffp detp det 0
 voffn det detn 0
 rdref detp dref 250

@@ -2,10 +2,10 @@ wairx offset loop: residue when FAST falls after a run of seven ones
 
 .include bench/fixtures.spice
 .include ip/wairx_amp.spice
+.include design/det_level.spice
 .option method=gear reltol=1e-4
 
 .param step=0.052
-.param drop=0.32
 .param bitrate=5e9
 .param tbit={1/bitrate}
 .param tdata=0.2n
@@ -48,9 +48,9 @@ ADATA [dq7] [data] bench_dac
 * DETECTOR STAND-IN
 * The detected envelope through the detector's output resistance; a "1" pulls
 * DOUT below DREF by the step.
-BDOUT dsrc 0 v={vdd - drop - step*v(data)}
+BDOUT dsrc 0 v={vdd - det_drop - step*v(data)}
 RDOUT dsrc dout 1.9k
-VDREF rsrc 0 {vdd - drop}
+VDREF rsrc 0 {vdd - det_drop}
 RDREF rsrc dref 1.9k
 
 * AMPLIFIER WITH ITS LOOP CLOSED

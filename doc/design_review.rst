@@ -210,8 +210,9 @@ schematic.
        26c4201) to 19.9 (``.ci/run`` of bf1dc3d) with the swing within 0.9%.
        Keying the carrier on after the second wake cut the time points by
        7.4% more at the same figures. A run at tt costs 17.3 CPU-minutes
-       with one other run beside it and about 22 on a full machine; the
-       15-minute target is not met.
+       with one other run beside it (``signoff sim`` on the netlists of
+       060a239) and 18.4 in ``.ci/run`` of fdd3487; the 15-minute target is
+       not met.
      - ``.ci/run`` prints each chain run's ``cpu_min`` and its wall time.
    * - V6
      - The bandwidth row reads 3.37 to 3.79 GHz with stages at 8 to 10 GHz.

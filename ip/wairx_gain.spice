@@ -19,7 +19,7 @@ XINN OUTP INN TAIL VSS sg13_lv_nmos w={wpair} l=0.13u ng={ngpair} ; matched to X
 * CROSS-COUPLED CAPACITORS
 * The in-phase output drives each input, which cancels the Miller capacitance and
 * part of Cgs seen by the stage ahead. At 1.0 to 1.3 fF per um of pair the chain
-* peaks by 1.5 dB at ss_cold, where the stage gain is highest; larger caps would
+* peaks by 1.6 dB at ss_cold, where the stage gain is highest; larger caps would
 * buy bandwidth at the hot corners only with more peaking there.
 XCCP OUTP INP cap_cmim w={wcross} l={wcross} mm_ok=1 ; 1.0 to 1.3 fF per um of pair, set in wairx_amp
 XCCN OUTN INN cap_cmim w={wcross} l={wcross} mm_ok=1 ; matched to XCCP

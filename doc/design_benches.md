@@ -1,6 +1,6 @@
 # Design benches
 
-These benches check each block against its budget with its real neighbour as load. They are not locked rows. Every figure below is one `signoff sim design/CONFIG.toml BENCH --corner CORNER` run on the schematic of the netlists committed with this file (no layout exists yet), the runs that `make design` makes, here run three at a time. The crossings come from `make crossings` and the mismatch runs from `make mismatch`, both on the same netlists.
+These benches check each block against its budget with its real neighbour as load. They are not locked rows. Every figure below is one `signoff sim design/CONFIG.toml BENCH --corner CORNER` run on the schematic of the netlists committed with this file (no layout exists yet), the runs that `make design` makes, here run three at a time. The crossings come from `make crossings` and the mismatch runs from `make mismatch`, both on the same netlists. The stage sizes are written again in the design decks that load a block with its neighbours (`design/det*.sp`, `stage.sp`, `limiter.sp`), because they probe nodes inside those stages; they were checked against `ip/wairx_amp.spice` for this file. The detector's output level that the stand-in decks use is set once, in `design/det_level.spice`.
 
 ## Gain product
 

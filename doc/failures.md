@@ -15,7 +15,7 @@ Figures in this section come from the design benches named, run with `signoff si
 - **A 0.5 pF capacitor on DREF lowered k from 0.75 to 0.65.** It cut DREF's movement from 3.8 to 1.7 mV but stretched it over 0.6 ns, well into the bit. Fix: removed; DREF moves 3 to 4 mV for about 100 ps, and no fix that keeps DREF still within the bit was found.
 - **Per-unit instances doubled the chain's cost.** 28 units of 2 um a side, each its own instance as mismatch requires, with 56 dummy and 22 replica units, made 134 RF instances where the first cut had six. Fix: 14 units of 4 um a side (67 RF instances, step 34.5 mV at tt against 34.9). Units of 8 um cut the gate swing from 92 to 84 mV and the step to 28 mV, so they were not kept.
 - **The chain would have cost 110 CPU-minutes or more at tt with 67 RF instances.** In the first CI run of this design no chain run had reached the end of its calibration at 59.4 ns after 23 CPU-minutes, so the run was stopped. The dummy and replica units carry no carrier, and the quasi-static model gives them the same operating point. A 36 ns chain run at reltol 1e-3 first seemed to move the step by 6% with it, but at that tolerance the delivered power itself moved by 8%. On `design/det.sp` (0.5 ps steps) the step, k and DREF's movement agree within 0.3% at tt and ss_hot. Fix: the dummy and replica take the quasi-static model (about a third off the cost), and the calibration covers half a PRBS period.
-- **The chain's swing followed S k, not S times the pole, and the 1.2 kohm load left part of it unused.** The budget held the DOUT pole near 3.3 GHz, because S times the pole is fixed by the rectified current. But the chain does not limit at -18 dBm, so its swing is the mean high less the mean low, which follows the part of the step reached within a bit, S k; a pole of 2 GHz still leaves 2.1 to 2.8 time constants in a bit. Fix: the base load rose from 1.2 to 1.9 kohm (0.34 V of drop at tt). On `design/det.sp` at every corner (schematic) S rose to 40 to 63 mV and k fell to 0.63 to 0.72, so S k rose by 31 to 36% (tt 35.6 mV against 27.0), and the isolated bits lie (k - 0.5) S = 7.5 to 10.7 mV from the threshold against 7.8 to 9.7 mV before. The pole is 1.66 to 2.24 GHz and S times the pole 86 to 110 mV GHz. The drop, 291 to 339 mV, puts gain1's tail further into triode at the ss corners (111 to 118 mV of drain), which cost gain1 about 5% of its gain there (`design/amp_chain.sp`). 1.6 kohm gave 20 to 23% at the four corners where it was run. Tried and not kept: gate bias resistors of 2.8 and 5.6 kohm, which raised the gate swing by 2 to 8% and S by 4 to 19%, but k fell as much (S k 25.3 to 27.2 mV at tt against 27.0).
+- **The chain's swing followed S k, not S times the pole, and the 1.2 kohm load left part of it unused.** The budget held the DOUT pole near 3.3 GHz, because S times the pole is fixed by the rectified current. But the chain does not limit at -18 dBm, so its swing is the mean high less the mean low, which follows the part of the step reached within a bit, S k; a pole of 2 GHz still leaves 2.1 to 2.8 time constants in a bit. Fix: the base load rose from 1.2 to 1.9 kohm (0.34 V of drop at tt). On `design/det.sp` at every corner (schematic) S rose to 40 to 63 mV and k fell to 0.63 to 0.72, so S k rose by 31 to 36% (tt 35.6 mV against 27.0), and the isolated bits lie (k - 0.5) S = 7.5 to 10.7 mV from the threshold against 7.8 to 9.7 mV before. The pole is 1.66 to 2.24 GHz and S times the pole 86 to 110 mV GHz. The drop, 291 to 339 mV, puts gain1's tail further into triode at the ss corners (111 to 118 mV of drain), which cost gain1 about 5% of its gain there (`design/amp_chain.sp`). 1.6 kohm gave 20 to 23% at the four corners where it was run. The chain's peaking at ss_cold rose from 1.49 to 1.58 dB with the lower input common mode, above the 1.5 dB that the cross-coupled capacitors are held to (`design/amp_chain.sp`); not fixed. Tried and not kept (`design/det.sp` at tt and ff_hot in scratch copies): gate bias resistors of 2.8 and 5.6 kohm, which raised the gate swing by 2 to 8% and S by 4 to 19%, but k fell as much (S k 25.3 to 27.2 mV at tt against 27.0).
 
 ### Gain stages and buffer
 
@@ -39,7 +39,7 @@ Figures in this section come from the design benches named, run with `signoff si
 - **A 70 kohm sense load** raised T but lost the temperature compensation (24 to 84) and one sample saturated the sense stage. Not kept.
 - **The sense stages limited on the data, so the loop centred the sign and not the level** (chain bit errors in the sign-off run of 5c126be; see swing, attempt 1). Fix: the filter moved ahead of the sense stages, where it is passive and carries gain4's common mode to the sense gates, so the stages see only the mean. With that change alone (85 kohm, 565 kohm, 5 pF) the chain at tt made no bit error after EN + 100 ns, woke in 107.3 ns and gave 203.2 mV per pin (`signoff sim ... chain --corner tt`, schematic).
 - **That filter left 9 to 11.5% of the swing when FAST fell at tt** (`design/loop_wake.sp`, fast crossover 26 MHz): the correction that a run of seven ones makes is the run's length over twice the closed loop's time constant. Fix: 10 pF and 282 kohm, a fast pole of 94 kHz; the residue is 2.7 to 7.7% at the five corners. 170 kohm with 5 pF slowed the sense gates' common mode, which charges through XRAP alone, and left 14 to 22% at tt; the capacitor was doubled instead of the resistor.
-- **The residue when FAST falls is 5.9% at ss_cold and 5.1% at ff_cold** (`design/loop_wake.sp`, every corner, schematic), against 5%, where T and the fast crossover are highest. A 100 kohm XRAP instead of 85 kohm lowered the fast crossover by 14 to 15% and the residue to 1.4 to 4.2% at tt, ss_hot, ff_cold and ff_hot, but raised it to 7.6% at ss_cold, where the sense gates' common mode charges through XRAP and had not settled when FAST fell (-8.7% in the window before the switch). Not kept; the residue stays open, and the chain's wake row is met with it.
+- **The residue when FAST falls is 5.9% at ss_cold and 5.1% at ff_cold** (`design/loop_wake.sp`, every corner, schematic), against 5%, where T and the fast crossover are highest. A 100 kohm XRAP instead of 85 kohm (`design/loop_wake.sp` and `design/loop_parts.sp` at every corner in a scratch copy of the tree, schematic, not committed) lowered the fast crossover by 14 to 15% and the residue to 1.4 to 4.2% at tt, ss_hot, ff_cold and ff_hot, but raised it to 7.6% at ss_cold, where the sense gates' common mode charges through XRAP and had not settled when FAST fell (-8.7% in the window before the switch). Not kept; the residue stays open, and the chain's wake row is met with it.
 - **One mismatch sample in 60 put the first sense pair in triode** (offset bench, tt: 25.9 mV at the buffer input, the pair's drain at 0.54 V with 62 mV across it). The PMOS sources carried a fixed current against a 4 um tail, so the output common mode was their difference times 50 kohm, and the tail's mismatch alone moves it by about 70 mV sigma. Fix: PMOS loads that carry the whole tail current, with their gates at the mid-point of the output resistors. At 22 um they needed 0.58 V of gate drive, left 0.14 V across the pair and cut T to 55 at tt; at 88 um (weak inversion) T is 102 to 301 over the corners, and the second stage's pair was widened to 8 um to keep 0.1 V on its tail at ss_cold.
 - **The offset row read -20.6 to -23.3 mV with the first versions of the new loop** (60 samples at tt, buffer input 2.1 to 3.8 mV sigma). The first sense pair's offset stands at gain4's output, and the buffer's small-signal gain near balance (about 2.4 from differential input to differential output) carries it to the pins. Fix: a 32 um by 2 um pair and degeneration resistors of 16 times the area: -19.06 mV, buffer input 1.37 mV sigma. A 160 um pair gave -18.6 mV, so the rest is set by the buffer's own pairs. A current on gain1's output that started the threshold at half the step left that current divided by T at the pins, did not lower the residue, and was not kept.
 - **The bandwidth row fell from 3.17 to 2.86 GHz at ff_hot** once the feedback pair's gates moved from the 5 pF filter node to the second stage's 10 kohm loads: through the pair's Cgd, gain1's output moved its own gate and the pair fed it back. Fix: about 40 fF from each gate to VSS (3.14 GHz at ff_hot). 96 fF gave 3.21 GHz but left 59.0 degrees of fast phase margin at ff_cold; 40 fF leaves 62.7.
