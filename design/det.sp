@@ -34,8 +34,8 @@ K1 L1 L2 0.82
 XDUT VDDCELL 0 RFP RFN DOUT DREF DL0 DL1 DL2 VBN VBP BIAS_ON BIAS_OFF wairx_det
 
 * GAIN1 AS LOAD, GAIN2 BEHIND IT, WIRE LOADS
-XG1 VDD 0 DREF DOUT O1P O1N VBN BIAS_OFF wairx_gain wpair=12u ngpair=4 wtail=50u ngtail=10 lload=10.4u wcross=1.55u whead=380u nghead=38
-XG2 VDD 0 O1P O1N O2P O2N VBN BIAS_OFF wairx_gain wpair=42u ngpair=4 wtail=95u ngtail=19 lload=4.76u wcross=5.4u whead=600u nghead=60
+XG1 VDD 0 DREF DOUT O1P O1N VBN BIAS_OFF wairx_gain1
+XG2 VDD 0 O1P O1N O2P O2N VBN BIAS_OFF wairx_gain2
 XWDOUT DOUT 0 cparasitic c=6f
 XWDREF DREF 0 cparasitic c=6f
 

@@ -24,8 +24,8 @@ Iout 0 DOUT dc 0 ac 1
 * GAIN1 AND GAIN2, INPUT HELD AT THE DETECTOR LEVEL
 Vref REFIN 0 {vdd-det_drop}
 Vin GIN REFIN dc 0 ac 1
-XG1 VDD 0 REFIN GIN O1P O1N VBN BIAS_OFF wairx_gain wpair=12u ngpair=4 wtail=50u ngtail=10 lload=10.4u wcross=1.55u whead=380u nghead=38
-XG2 VDD 0 O1P O1N O2P O2N VBN BIAS_OFF wairx_gain wpair=42u ngpair=4 wtail=95u ngtail=19 lload=4.76u wcross=5.4u whead=600u nghead=60
+XG1 VDD 0 REFIN GIN O1P O1N VBN BIAS_OFF wairx_gain1
+XG2 VDD 0 O1P O1N O2P O2N VBN BIAS_OFF wairx_gain2
 
 .control
 op

@@ -24,8 +24,8 @@ RSP SP IN3P 220
 RSN SN IN3N 220
 
 * CHAIN
-X3 VDD VSS IN3P IN3N O3P O3N VBN BIAS_OFF wairx_gain wpair=60u ngpair=6 wtail=125u ngtail=25 lload=3.52u wcross=6.8u whead=780u nghead=78
-X4 VDD VSS O3P O3N BUFP BUFN VBN BIAS_OFF wairx_gain wpair=140u ngpair=14 wtail=300u ngtail=60 lload=1.5u wcross=10.9u whead=1890u nghead=189
+X3 VDD VSS IN3P IN3N O3P O3N VBN BIAS_OFF wairx_gain3
+X4 VDD VSS O3P O3N BUFP BUFN VBN BIAS_OFF wairx_gain4
 XB VSS BUFP BUFN OUTP OUTN VBN wairx_buf
 
 * TERMINATION
@@ -55,8 +55,8 @@ VDDPD4 VDDPD4 0 {vdd}
 VTERMPD VTERMPD 0 {vterm}
 VBNPD VBNPD 0 0
 VON BIAS_ON_PD 0 {vdd}
-X3PD VDDPD3 VSS VDDPD3 VDDPD3 P3P P3N VBNPD BIAS_ON_PD wairx_gain wpair=60u ngpair=6 wtail=125u ngtail=25 lload=3.52u wcross=6.8u whead=780u nghead=78
-X4PD VDDPD4 VSS P3P P3N P4P P4N VBNPD BIAS_ON_PD wairx_gain wpair=140u ngpair=14 wtail=300u ngtail=60 lload=1.5u wcross=10.9u whead=1890u nghead=189
+X3PD VDDPD3 VSS VDDPD3 VDDPD3 P3P P3N VBNPD BIAS_ON_PD wairx_gain3
+X4PD VDDPD4 VSS P3P P3N P4P P4N VBNPD BIAS_ON_PD wairx_gain4
 XBPD VSS P4P P4N PDP PDN VBNPD wairx_buf
 RPP VTERMPD PDP 50
 RPN VTERMPD PDN 50

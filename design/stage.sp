@@ -21,9 +21,9 @@ RSP SP IN2P 530
 RSN SN IN2N 530
 
 * CHAIN
-X2 VDD2 VSS IN2P IN2N O2P O2N VBN BIAS_OFF wairx_gain wpair=42u ngpair=4 wtail=95u ngtail=19 lload=4.76u wcross=5.4u whead=600u nghead=60
-X3 VDDL VSS O2P O2N O3P O3N VBN BIAS_OFF wairx_gain wpair=60u ngpair=6 wtail=125u ngtail=25 lload=3.52u wcross=6.8u whead=780u nghead=78
-X4 VDDL VSS O3P O3N O4P O4N VBN BIAS_OFF wairx_gain wpair=140u ngpair=14 wtail=300u ngtail=60 lload=1.5u wcross=10.9u whead=1890u nghead=189
+X2 VDD2 VSS IN2P IN2N O2P O2N VBN BIAS_OFF wairx_gain2
+X3 VDDL VSS O2P O2N O3P O3N VBN BIAS_OFF wairx_gain3
+X4 VDDL VSS O3P O3N O4P O4N VBN BIAS_OFF wairx_gain4
 
 * REPLICA TAIL
 * A copy of the tail held at a large Vds shows how far the real tail has left saturation.
