@@ -8,19 +8,33 @@ XRMN INN MID VSS rppd w=0.5u l=10u ; matched to XRMP
 
 * PAIRS
 * The buffer sits outside the offset loop, so its pairs' mismatch reaches the pins.
-* The kit draws a 2 nm length error per instance whatever the area, and at short
-* gates it sets most of that offset. Each device is therefore two units, drawn
-* interleaved with its partner, and each unit draws its own error: with that, the
-* inner devices take the shortest gate too, for 6 to 8% more gain per pin at the
-* same current, and the offset row holds (design/limiter.sp, bench/offset.sp).
-XDPA1 OUTN INP SRCA VSS sg13_lv_nmos w={wouter/2} l={louter} ng={ngouter/2} ; with XDPA2 166 fF input at tt, as much as the bandwidth row allows
-XDPA2 OUTN INP SRCA VSS sg13_lv_nmos w={wouter/2} l={louter} ng={ngouter/2} ; second unit of XDPA
-XDMA1 OUTP MID SRCA VSS sg13_lv_nmos w={winner/2} l={linner} ng={nginner/2} ; wider than the outer device, because it loads only MID
-XDMA2 OUTP MID SRCA VSS sg13_lv_nmos w={winner/2} l={linner} ng={nginner/2} ; second unit of XDMA
-XDMB1 OUTN MID SRCB VSS sg13_lv_nmos w={winner/2} l={linner} ng={nginner/2} ; matched to XDMA1
-XDMB2 OUTN MID SRCB VSS sg13_lv_nmos w={winner/2} l={linner} ng={nginner/2} ; matched to XDMA2
-XDPB1 OUTP INN SRCB VSS sg13_lv_nmos w={wouter/2} l={louter} ng={ngouter/2} ; matched to XDPA1
-XDPB2 OUTP INN SRCB VSS sg13_lv_nmos w={wouter/2} l={louter} ng={ngouter/2} ; matched to XDPA2
+* The kit draws a 2 nm length error per instance whatever the area, and at 0.13 um
+* that error sets most of the offset. Each device is therefore four units of 5 um
+* fingers, each drawing its own error, so that the inner devices can take the
+* shortest gate too (6 to 8% more gain per pin at the same current).
+* Units are drawn common-centroid with their partner's (XDPA with XDPB, XDMA with XDMB),
+* in the row A1 B1 B2 A2 A3 B3 B4 A4.
+* The inner devices' 26 fingers split as 7, 6, 6, 7 along that row.
+* The model adds about 3 fF of gate capacitance for each outer unit, so splitting
+* those further costs gain4 bandwidth. The inner gates sit on MID, which a differential
+* input leaves still, so their units cost nothing there.
+XDPA1 OUTN INP SRCA VSS sg13_lv_nmos w={wouter/4} l={louter} ng={ngouter/4} ; 172 fF input at tt for the four, as much as the bandwidth row allows
+XDPA2 OUTN INP SRCA VSS sg13_lv_nmos w={wouter/4} l={louter} ng={ngouter/4}
+XDPA3 OUTN INP SRCA VSS sg13_lv_nmos w={wouter/4} l={louter} ng={ngouter/4}
+XDPA4 OUTN INP SRCA VSS sg13_lv_nmos w={wouter/4} l={louter} ng={ngouter/4}
+XDPB1 OUTP INN SRCB VSS sg13_lv_nmos w={wouter/4} l={louter} ng={ngouter/4}
+XDPB2 OUTP INN SRCB VSS sg13_lv_nmos w={wouter/4} l={louter} ng={ngouter/4}
+XDPB3 OUTP INN SRCB VSS sg13_lv_nmos w={wouter/4} l={louter} ng={ngouter/4}
+XDPB4 OUTP INN SRCB VSS sg13_lv_nmos w={wouter/4} l={louter} ng={ngouter/4}
+
+XDMA1 OUTP MID SRCA VSS sg13_lv_nmos w={7*winner/nginner} l={linner} ng=7 ; wider than the outer device, because it loads only MID
+XDMA2 OUTP MID SRCA VSS sg13_lv_nmos w={6*winner/nginner} l={linner} ng=6
+XDMA3 OUTP MID SRCA VSS sg13_lv_nmos w={6*winner/nginner} l={linner} ng=6
+XDMA4 OUTP MID SRCA VSS sg13_lv_nmos w={7*winner/nginner} l={linner} ng=7
+XDMB1 OUTN MID SRCB VSS sg13_lv_nmos w={7*winner/nginner} l={linner} ng=7
+XDMB2 OUTN MID SRCB VSS sg13_lv_nmos w={6*winner/nginner} l={linner} ng=6
+XDMB3 OUTN MID SRCB VSS sg13_lv_nmos w={6*winner/nginner} l={linner} ng=6
+XDMB4 OUTN MID SRCB VSS sg13_lv_nmos w={7*winner/nginner} l={linner} ng=7
 
 * TAILS
 XTLA SRCA VBN VSS VSS sg13_lv_nmos w={wtail} l=0.26u ng={ngtail} ; 9 mA from VBN at tt, 5 um fingers as in the VBN line

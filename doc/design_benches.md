@@ -62,16 +62,16 @@ The tails' saturation voltage is 179 to 242 mV, so every stage runs its tail in 
 
 ## Buffer (`design/limiter.sp`)
 
-gain3 and gain4 into the buffer, with 50 ohm and 60 fF on each pin. The outer devices of the fT doubler (gates on the input) are 100 um and the inner ones (gates on the midpoint) 130 um, all at 0.13 um, and each device is two interleaved units of half its width.
+gain3 and gain4 into the buffer, with 50 ohm and 60 fF on each pin. The outer devices of the fT doubler (gates on the input) are 100 um and the inner ones (gates on the midpoint) 130 um, all at 0.13 um with 5 um fingers. Each device is four units, drawn common-centroid with its partner's (the outer units of 5 fingers, the inner ones of 7, 6, 6 and 7).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | Current from VTERM (mA) | 17.3 | 13.0 | 13.6 | 19.3 | 19.8 |
-| Input capacitance (fF) | 166 | 164 | 151 | 184 | 167 |
+| Input capacitance (fF) | 172 | 170 | 157 | 190 | 173 |
 | Tail drain, driven hard (mV) | 162 | 54 | 80 | 277 | 309 |
 | Swing per pin from +-64 mV into gain3 (mV) | 381 | 409 | 291 | 436 | 297 |
 
-The buffer's tails leave saturation when it is driven hard at both ss corners (saturation voltage 182 and 237 mV there), further than with 0.2 um inner devices (76 and 95 mV of drain then). The kit's mismatch model draws a length error of about 2 nm for each instance whatever its area, which at short gates sets most of the buffer's own offset; in a 60-sample run of the buffer alone (a scratch deck, not committed) 0.2 um devices gave 2.7 mV sigma at the pins where 0.15 um devices of the same width and current gave 5.0 mV. As one instance each, inner devices at 0.13 um failed the offset row (-21.8 mV at tt); as two units each, which is how a common-centroid pair is drawn, they pass it (18.4 mV), and the swing from +-64 mV rose by 6 to 8% at tt, ss_hot and ff_hot against 0.2 um inner devices.
+The buffer's tails leave saturation when it is driven hard at both ss corners (saturation voltage 182 and 237 mV there), further than with 0.2 um inner devices (76 and 95 mV of drain then). The kit's mismatch model draws a length error of about 2 nm for each instance whatever its area, which at short gates sets most of the buffer's own offset; in a 60-sample run of the buffer alone (a scratch deck, not committed) 0.2 um devices gave 2.7 mV sigma at the pins where 0.15 um devices of the same width and current gave 5.0 mV. As one instance each, inner devices at 0.13 um failed the offset row (-21.8 mV at tt); as two units each they passed it (18.4 mV), and the swing from +-64 mV rose by 6 to 8% at tt, ss_hot and ff_hot against 0.2 um inner devices. Four units each bring the row to 16.5 mV (see Mismatch below) and leave G, the driven swing, the swing from +-64 mV, the tail drain and the current unchanged to 0.1% at every corner. The cost is 6 fF more input capacitance, because the model adds about 3 fF of gate capacitance for every outer unit; the bandwidth row at ff_hot fell from 3.05 to 3.04 GHz with it, and the single 200 ps bit at the pins by 2 to 3% (451 against 460 mV at tt, 322 against 330 mV at ss_hot). Splitting only the inner devices costs no capacitance, because MID does not move with a differential input, but it takes the 300-sample figure only from 16.0 to 15.7 mV.
 
 ## Bias (`design/bias.sp`)
 
@@ -107,15 +107,20 @@ The wake bench drives gain1 from a stand-in of the detector (a 52 mV step throug
 
 The plan's budget is 5%; ss_cold (5.9%) and ff_cold (5.1%) miss it, where T and the fast crossover are highest. The correction that a run of seven ones makes is the run's length over twice the closed loop's time constant, so a lower crossover would cut this residue and slow the settling from the empty filter, which the chain's wake also needs. The chain's wake row is met at every corner with this residue (49 to 81 ns, `signoff run`). In the chain's waveform at tt and ss_cold (the sign-off runs, read by a scratch script that is not committed, with both loads) the 32-bit windows at one phase of the PRBS period stand 10 to 14% off centre, both just after FAST falls and one period later; the cause is taken to be intersymbol interference, through which a window's share of ones moves its mean, and it was not isolated. The eye measure's wake therefore moves in steps of one PRBS period (25.4 ns): it read 56 ns at tt with the 1.2 kohm load and 81 ns with this one.
 
-## Mismatch (`make mismatch`, `bench/offset.sp`, 60 samples with the locked seeds)
+## Mismatch (`make mismatch`, `bench/offset.sp`)
 
-| Corner | Output offset, 3 sigma (mV) | Buffer input, sigma (mV) | Detector to dummy, sigma (mV) |
-|---|---|---|---|
-| tt (the locked row, `signoff run signoff/wairx.toml`) | 18.38 | 1.37 | 9.8 |
-| ff_hot (weakest loop gain, T 99) | 15.79 | 1.56 | 9.3 |
-| ss_cold | 18.15 | 1.19 | 9.4 |
+The offset row is the 3 sigma of 60 samples with the locked seeds, whose standard error is about 9% (1.7 mV), so `make mismatch` also runs tt with 300 samples. The buffer sits outside the offset loop and sets most of the output variance. Each of its devices is now four units, so that each unit draws the kit's per-instance length error. Every figure below is on the schematic, made by the command in its row (`make mismatch` runs the last three), with the buffer's devices as four units and, for comparison, as two.
 
-The buffer's devices are two units each, so that each unit draws the kit's per-instance length error, and all take the shortest gate; that bought 6 to 8% more buffer gain (0.60 to 0.81 per pin) for 1.2 mV more of the tt row (17.2 mV with one instance each and 0.2 um inner devices). The detector-to-dummy offset grew with the load resistance, from 6.3 to 6.6 mV sigma to 9.3 to 9.8, and reaches the buffer input divided by the loop gain. The tt row is the figure of the locked bench; the other two are runs of `make mismatch` on the same netlists.
+| Run | Output offset, 3 sigma, four units (mV) | Same, two units (mV) | Buffer input, sigma, four / two units (mV) | Detector to dummy, sigma (mV) |
+|---|---|---|---|---|
+| tt, 60 samples, the locked row (`signoff sim signoff/wairx.toml offset --corner tt --samples 60 -j 2`) | 16.46 | 18.38 | 1.26 / 1.37 | 9.8 |
+| tt, 300 samples (`signoff sim signoff/wairx.toml offset --corner tt --samples 300 -j 2`) | 13.60 | 16.04 | 1.33 / 1.44 | 9.5 |
+| ff_hot, 60 samples, weakest loop gain, T 99 (`signoff sim signoff/wairx.toml offset --corner ff_hot --samples 60 -j 2`) | 14.45 | 15.79 | 1.44 / 1.56 | 9.3 |
+| ss_cold, 60 samples (`signoff sim signoff/wairx.toml offset --corner ss_cold --samples 60 -j 2`) | 16.07 | 18.15 | 1.09 / 1.19 | 9.4 |
+
+The split took 1.3 to 2.1 mV off the 60-sample figures and 2.4 mV off the 300-sample one, whose sigma fell from 5.32 to 4.46 mV. The first 60 of the 300 samples use the locked row's seeds and give its figure exactly. The two-unit figures at ff_hot and ss_cold are the earlier `make mismatch` runs and were not repeated. The buffer input's sigma moved as well, although no device ahead of it changed, which we take to be the random draws falling in a new order; the detector-to-dummy offset did not move.
+
+The shortest gate for all the buffer's devices bought 6 to 8% more buffer gain (0.60 to 0.81 per pin) against 0.2 um inner devices as one instance each, which gave 17.2 mV at tt. The detector-to-dummy offset grew with the load resistance, from 6.3 to 6.6 mV sigma to 9.3 to 9.8, and reaches the buffer input divided by the loop gain.
 
 ## Crossings (`make crossings`, `design/crossings.toml`)
 
