@@ -27,7 +27,11 @@ wairx chain: 50 GHz OOK PRBS7 through the whole receiver
 .param t_pattern={t_ones-(126+127*floor((t_ones-126/bitrate-2n)*bitrate/127))/bitrate}
 
 * SUPPLIES
-VVDD vdd 0 {vdd}
+* The supply reaches VDD through 10 mohm (0.3 mV at 30 mA): with the drawn
+* stages' extracted netlists an ideal source straight on the core stalled the
+* trapezoidal rule in its first femtoseconds at most corners.
+VVDD vddsrc 0 {vdd}
+RVDD vddsrc vdd 10m
 VVTERM vterm 0 {vterm}
 VBENCH vbsrc 0 {vdd}
 RBENCH vbsrc vbench 10
@@ -112,6 +116,9 @@ save v(outp) v(outn) v(en) v(data) v(prim) i(vprobe) v(vdd) v(vterm) i(vvdd) i(v
 * ceiling binds only while the carrier is off.
 option method=trap
 set xtrtol=7
+
+* 1 pA/V from every node to ground, which the start needed on some netlists
+option rshunt=1e12
 
 * CALIBRATION, BIASED
 * The run stops at t_sleep to set the generator from the power over the middle

@@ -274,3 +274,84 @@ schematic.
        ``signoff/pending`` (crossing_loop_pm), not mended.
      - Rows loop_pm_fast, loop_pm_slow and slow_pole at every corner;
        ``design/loop_parts.sp``; ``design/loop_wake.sp``; ``make crossings``.
+
+Review of the drawing plan
+--------------------------
+
+The plan for drawing the core was read by one reviewer who had the
+specification, the plan, the landed netlists and design-bench figures, and the
+sign-off command's help. Nothing was simulated for it. The fix column gives
+what was built; figures there are from the extracted core unless they say
+schematic, and name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Dropping every wire-load estimate of a drawn cell also drops those on
+       DOUT, DREF and O1 to O4, which run between cells and lie in no
+       extraction; the bandwidth row would read about 4% high.
+     - high
+     - Only wiring inside a drawn cell comes from extraction (the cells had
+       no estimates inside). The routes between cells keep estimates sized
+       from the drawn ports: gain1 to gain4 abut with their ports facing,
+       and the detector's outputs face gain1's inputs, so DOUT, DREF, O2 and
+       O3 carry 1 fF each; O1 and O4 also run to the loop and the buffer,
+       which are not drawn, and keep 8 and 10 fF. The README lists them.
+     - Bandwidth row at every corner on the extracted core, 3.26 to
+       3.66 GHz (``signoff run signoff/wairx.toml``).
+   * - D2
+     - Analog rows with the architecture's budget limits fail on the
+       schematic, and one minimum set by ss_hot lets a stage lose 7 to 21% at
+       ff_hot unseen.
+     - high
+     - Each drawn cell has its own configuration of kind analog with one
+       row, a regression guard at 95% of its schematic figure at its weakest
+       corner: the detector's S k with gain1 as load (27.4 mV), and each
+       stage's gain-bandwidth in the core with its next stage as load. The
+       bandwidth row judges the fast corners. gain4's row misses at ss_hot
+       (93.7%) after three recorded attempts and is pending.
+     - ``signoff/wairx_det.toml`` and ``signoff/wairx_gain1.toml`` to
+       ``wairx_gain4.toml`` in CI; bandwidth row at every corner.
+   * - D3
+     - 18.4 mV against 20 mV is within one standard error of a 3-sigma
+       figure from 60 samples, and extraction reorders the random draws.
+     - medium
+     - The buffer's four devices are four interleaved units each. 300
+       samples at tt on the schematic: 13.6 mV (16.0 with two units); the
+       60-sample row: 16.5 mV on the schematic and 14.7 mV on the extracted
+       core; 300 samples on the schematic of the final stages: 13.8 mV.
+     - ``make mismatch`` (300 samples at tt); offset row.
+   * - D4
+     - With a cell drawn, a patch to its schematic changes only LVS, and a
+       missing contact among many is seen by nothing.
+     - medium
+     - The circuit fault is in the offset loop, which stays schematic: its
+       filter capacitor with a digit dropped from its length, which took
+       loop_pm_fast to 2.8 to 40.1 degrees at tt, ff_cold and ss_hot, the
+       corners run by hand; CI reruns it at all five. The loop's gate
+       capacitors left out, the plan's example, no longer fail the bandwidth
+       row on the drawn core (3.15 GHz at ff_hot), so that fault was not
+       kept. The layout fault puts one RF unit's drain on the TAPREF track, a
+       connection made once, which LVS refuses.
+     - ``tests/faults/filter_cap_digit_dropped.patch``
+       (``signoff/wairx.toml``) and
+       ``tests/faults/rf_unit_drain_on_tapref.patch``
+       (``signoff/wairx_det.toml``), both in CI.
+   * - D5
+     - At 25 CPU-minutes a chain run, six chain runs take 91 to 98 minutes
+       on 2 cores and leave too little of CI's 120 minutes.
+     - medium
+     - ``.ci/run`` prints each chain run's CPU time, its wall time and the
+       CPU time of all it ran (the shell's ``times``), and fails above 200
+       CPU-minutes. The drawn stages multiplied the devices to simulate;
+       the headers were drawn in 30 um fingers to cut them. A chain run
+       cost 22.6 to 23.9 CPU-minutes (22.95 at tt) in ``signoff run`` with
+       the six side by side, against 25.
+     - Every CI run; README (Use).

@@ -17,12 +17,16 @@ XBUF VSS O4P O4N OUTP OUTN VBN wairx_buf
 XDCOC VDD VSS SENP SENN O1P O1N FAST VBN VBP BIAS_ON BIAS_OFF wairx_dcoc
 
 * WIRE LOADS
+* gain1 to gain4 abut with their ports facing, so O2 and O3 carry a short
+* crossing only. O1 also runs to the loop's feedback pair and O4 to the buffer
+* and the loop's filter, blocks that are not drawn, so those keep the longer
+* estimates.
 XWO1P O1P VSS cparasitic c=8f
 XWO1N O1N VSS cparasitic c=8f
-XWO2P O2P VSS cparasitic c=5f
-XWO2N O2N VSS cparasitic c=5f
-XWO3P O3P VSS cparasitic c=5f
-XWO3N O3N VSS cparasitic c=5f
+XWO2P O2P VSS cparasitic c=1f
+XWO2N O2N VSS cparasitic c=1f
+XWO3P O3P VSS cparasitic c=1f
+XWO3N O3N VSS cparasitic c=1f
 XWO4P O4P VSS cparasitic c=10f
 XWO4N O4N VSS cparasitic c=10f
 XWOUTP OUTP VSS cparasitic c=15f

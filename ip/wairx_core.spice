@@ -22,8 +22,10 @@ XDET VDD VSS RFP RFN DOUT DREF DL0 DL1 DL2 VBN VBP BIAS_ON BIAS_OFF wairx_det
 XAMP VDD VSS DREF DOUT OUTP OUTN O4P O4N O4P O4N FAST VBN VBP BIAS_ON BIAS_OFF wairx_amp
 
 * WIRE LOADS
-XWDOUT DOUT VSS cparasitic c=6f
-XWDREF DREF VSS cparasitic c=6f
+* DOUT and DREF cross over from the detector's outputs to gain1's inputs,
+* which face them across the cells' common edge.
+XWDOUT DOUT VSS cparasitic c=1f
+XWDREF DREF VSS cparasitic c=1f
 XWVBN VBN VSS cparasitic c=40f
 XWVBP VBP VSS cparasitic c=10f
 XWFAST FAST VSS cparasitic c=10f

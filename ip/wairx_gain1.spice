@@ -1,11 +1,11 @@
 .subckt wairx_gain1 VDD VSS INP INN OUTP OUTN VBN BIAS_OFF
 
 * HEADER
-XHEAD VDDL BIAS_OFF VDD VDD sg13_lv_pmos w=380u l=0.26u ng=38 ; 300 um a milliampere, about 15 mV of drop, 0.5 nA/um off at ff_hot
+XHEAD VDDL BIAS_OFF VDD VDD sg13_lv_pmos w=390u l=0.26u ng=13 ; 30 um fingers, few devices to simulate; about 20 mV of drop, 0.5 nA/um off at ff_hot
 
 * LOADS
-XRLP VDDL OUTP VSS rppd w=6u l=10.4u ; 0.45 kohm, the slowest node of the chain, and the loop's feedback gain
-XRLN VDDL OUTN VSS rppd w=6u l=10.4u ; matched to XRLP
+XRLP VDDL OUTP VSS rppd w=3u l=4.267u ; 0.39 kohm at 3 um wide; the narrow load puts less of its own capacitance on the slowest node
+XRLN VDDL OUTN VSS rppd w=3u l=4.267u ; matched to XRLP
 
 * PAIR
 * gain1 is the detector's load, so its pair is small and runs at 52 uA/um.
@@ -22,6 +22,6 @@ XPDP OUTP BIAS_OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; sinks the header l
 XPDN OUTN BIAS_OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; matched to XPDP
 
 * TAIL
-XTAIL TAIL VBN VSS VSS sg13_lv_nmos w=50u l=0.26u ng=10 ; 5 um fingers as in the VBN line
+XTAIL TAIL VBN VSS VSS sg13_lv_nmos w=60u l=0.26u ng=6 ; 10 um fingers, which run about 10% denser than the VBN line's 5 um ones
 
 .ends wairx_gain1

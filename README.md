@@ -11,34 +11,46 @@ wairx is the envelope detector and limiting amplifier of a 50 GHz on-off-keying 
  CLK -> NAND2(EN) -> [seq] -> BIAS_ON, FAST (kit buffers), READY
 ```
 
-The detector and its dummy are one cell, so the dummy that sets the amplifier's reference matches the detector unit for unit. Each side of the push-push pair is 14 RF units of 4 um, each its own instance, over an NMOS cascode and an rppd load across which the DL bits switch triode PMOS legs. The dummy's gates follow the RF gates' common mode through a resistor pair of their own, so DREF moves with the error that a carrier edge leaves there. Gain1 to gain3 are linear stages with rppd loads and cross-coupled cap_cmim, tapered toward the buffer. Gain1 is a 12 um pair, because it is the detector's load. Gain4 limits at about +-0.55 V and drives an fT-doubler buffer with open drains, each of whose devices is two units, so that the kit's per-instance length error, which the loop does not correct there, averages over both. The offset loop takes the buffer input through a passive filter, whose fast and slow poles FAST switches, amplifies its mean in two sense stages and injects at gain1's outputs through a small feedback pair whose standing current comes from PMOS sources. The sequencer starts the bias, holds the loop's fast pole for HOLD clock cycles and then raises READY.
+The detector and its dummy are one cell, so the dummy that sets the amplifier's reference matches the detector unit for unit. Each side of the push-push pair is 14 RF units of 4 um, each its own instance, over an NMOS cascode and an rppd load across which the DL bits switch triode PMOS legs. The dummy's gates follow the RF gates' common mode through a resistor pair of their own, so DREF moves with the error that a carrier edge leaves there. Gain1 to gain3 are linear stages with rppd loads and cross-coupled cap_cmim, tapered toward the buffer, each its own cell with fixed sizes (wairx_gain1 to wairx_gain4). Gain1 is a 12 um pair, because it is the detector's load. Gain4 limits at about +-0.6 V and drives an fT-doubler buffer with open drains, each of whose devices is four interleaved units, so that the kit's per-instance length error, which the loop does not correct there, averages over them. The offset loop takes the buffer input through a passive filter, whose fast and slow poles FAST switches, amplifies its mean in two sense stages and injects at gain1's outputs through a small feedback pair whose standing current comes from PMOS sources. The sequencer starts the bias, holds the loop's fast pole for HOLD clock cycles and then raises READY.
+
+The detector and the four gain stages are drawn in Magic from the kit's device generators (`layout/`), and every bench simulates them from their extracted layout. The buffer, the offset loop and the bias stay schematic.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wairx.toml` on the schematic netlists and benches committed with this table (no block is drawn yet), the run that CI makes. The model has not been built, so no figure comes from it. The worst corner is named where a row is measured at every corner.
+Every figure below comes from `signoff run signoff/wairx.toml` on the netlists, layout scripts and benches committed with this table, the run that CI makes, and the drawn cells' rows from `signoff run signoff/CELL.toml`. The detector and the four gain stages are simulated from their extracted layout ("extracted" below, capacitance only); the buffer, the offset loop and the bias are schematic. The model has not been built, so no figure comes from it. The worst corner is named where a row is measured at every corner.
 
 | Row | Limit | tt | Worst (corner) | Bench | View | Status |
 |---|---|---|---|---|---|---|
-| Bit errors after wake, tt (function_tt) | 0 | 0 | 0 (every corner) | chain | schematic | met |
-| Bit errors after wake (function) | 0 | 0 | 0 (every corner) | chain | schematic | met |
-| Swing per pin, 5 Gb/s, -18 dBm | at least 400 mV | 336.8 mV | 194.2 mV (ss_hot); met at ss_cold (403.3) and ff_cold (417.8) | chain | schematic | pending |
-| Enable to open eye | at most 100 ns | 81.4 ns | 81.4 ns (ss_cold) | chain | schematic | met |
-| Active power | at most 48 mW | 38.8 mW | | chain | schematic | met |
-| Delivered input power (check of the bench) | -18 +- 0.25 dBm | -18.07 dBm | -18.09 dBm (ss_hot) | chain | schematic | held |
-| Bandwidth, detector output to buffer output | at least 3.0 GHz | 3.33 GHz | 3.05 GHz (ff_hot) | bandwidth | schematic | met |
-| Output offset, 3 sigma of 60 samples | within +-20 mV | 18.4 mV | | offset | schematic | met |
-| Offset loop phase margin, fast pole | at least 60 deg | 72.4 deg | 63.3 deg (ff_cold) | loop | schematic | met |
-| Offset loop phase margin, slow pole | at least 60 deg | 82.2 deg | 77.5 deg (ff_cold) | loop | schematic | met |
-| Offset loop slow pole | at most 450 kHz | 21.4 kHz | 26.5 kHz (ff_cold) | loop | schematic | met |
-| Bias start-up after a supply ramp | at most 100 ns | 21.5 ns | 21.5 ns (tt) | startup | schematic | met |
-| Power-down current, ff_hot | at most 5 uA | | 2.92 uA (ff_hot) | powerdown | schematic | met |
-| Open eye at 10 Gb/s (stretch) | at least 0 mV | -263.9 mV | | chain | schematic | missed, gates nothing |
+| Bit errors after wake, tt (function_tt) | 0 | 0 | 0 (every corner) | chain | extracted | met |
+| Bit errors after wake (function) | 0 | 0 | 0 (every corner) | chain | extracted | met |
+| Swing per pin, 5 Gb/s, -18 dBm | at least 400 mV | 445.8 mV | 213.3 mV (ss_hot); 286.3 at ff_hot, met at tt, ss_cold (445.6) and ff_cold (582.2) | chain | extracted | pending |
+| Enable to open eye | at most 100 ns | 23.6 ns | 100.4 ns (ss_hot); 15.7 to 45.7 elsewhere | chain | extracted | pending |
+| Active power | at most 48 mW | 43.0 mW | | chain | extracted | met |
+| Delivered input power (check of the bench) | -18 +- 0.25 dBm | -18.11 dBm | -18.12 dBm (ss_hot) | chain | extracted | held |
+| Bandwidth, detector output to buffer output | at least 3.0 GHz | 3.62 GHz | 3.26 GHz (ss_hot) | bandwidth | extracted | met |
+| Output offset, 3 sigma of 60 samples | within +-20 mV | 14.7 mV | | offset | extracted | met |
+| Offset loop phase margin, fast pole | at least 60 deg | 73.5 deg | 63.0 deg (ff_cold) | loop | extracted | met |
+| Offset loop phase margin, slow pole | at least 60 deg | 82.8 deg | 77.4 deg (ff_cold) | loop | extracted | met |
+| Offset loop slow pole | at most 450 kHz | 21.4 kHz | 26.5 kHz (ff_cold) | loop | extracted | met |
+| Bias start-up after a supply ramp | at most 100 ns | 21.3 ns | 21.3 ns (tt) | startup | extracted | met |
+| Power-down current, ff_hot | at most 5 uA | | 1.32 uA (ff_hot) | powerdown | extracted | met |
+| Open eye at 10 Gb/s (stretch) | at least 0 mV | -360.0 mV | | chain | extracted | missed, gates nothing |
 | Sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | | seq | RTL | met |
 | Output SNR (model) | at least 17 dB | | | model | model | not built |
 | Model swing against transistors | within +-1 dB | | | model | model | not built |
 | Sequencer slack and routing | 0 or more | | | flow | flow | not built |
 
-The pending rows, with their reasons, are in `signoff/pending`, which CI prints. The chain receives the pattern without error after EN + 100 ns at every corner and wakes in 49.0 to 81.4 ns. The swing is met where the chain limits (ss_cold and ff_cold) and short elsewhere, because the gain product falls short of its budget: the detector's step is 40 to 63 mV with a one-bit fraction of 0.63 to 0.75, the four stages give 11.2 to 20.1, least at the hot corners, and the buffer gives 0.60 to 0.81 per pin, bounded by the offset row, the pins' headroom and the load its input puts on gain4. After three recorded attempts the row stays pending with these figures. The 10 Gb/s stretch eye is closed, more so since the detector's output pole moved to about 2 GHz for the step. The block design figures, the mismatch runs at ff_hot and ss_cold and the crossings are in `doc/design_benches.md`, the failures met on the way and the three attempts on the swing row in `doc/failures.md`, and the review findings in `doc/design_review.rst`.
+Each drawn cell passes the kit's DRC with no error and matches its schematic in LVS, and holds one row of its own, a regression guard at 95% of its schematic figure at its weakest corner:
+
+| Configuration | Row | Limit | Worst (corner), extracted | Status |
+|---|---|---|---|---|
+| `signoff/wairx_det.toml` | detector step times one-bit fraction, gain1 as load | at least 27.4 mV | 38.6 mV (ff_hot) | met |
+| `signoff/wairx_gain1.toml` | gain1's gain-bandwidth in the core | at least 6.33 GHz | 6.34 GHz (ss_hot) | met |
+| `signoff/wairx_gain2.toml` | gain2's gain-bandwidth in the core | at least 9.57 GHz | 9.65 GHz (ss_hot) | met |
+| `signoff/wairx_gain3.toml` | gain3's gain-bandwidth in the core | at least 9.37 GHz | 9.40 GHz (ss_hot) | met |
+| `signoff/wairx_gain4.toml` | gain4's gain-bandwidth in the core | at least 10.15 GHz | 10.00 GHz (ss_hot) | pending |
+
+The pending rows, with their reasons, are in `signoff/pending`, which CI prints. The chain receives the pattern without error after EN + 100 ns at every corner. The swing is met at tt and the cold corners and short at the hot ones, where every stage's tail current, fixed by IBIAS, gives A of 10.0 and 11.8 against 16.8 to 22.5 elsewhere. The wake is met at four corners and misses by 0.4 ns at ss_hot, where the detector's slower step leaves the 32-bit windows 8 to 10% off centre to the end of the run. Drawing the stages first cost a fifth of the bandwidth; the stages now carry about 1.3 times the current into lower loads, which holds the bandwidth row at every corner and costs 4 mW. gain4's own row misses by 1.5% at ss_hot, the cost of its output wiring against the buffer's load. Each missed row has three recorded attempts in `doc/failures.md`. The 10 Gb/s stretch eye is closed. The block design figures, the comparison of each drawn cell with its schematic, the mismatch runs and the crossings are in `doc/design_benches.md`, and the review findings in `doc/design_review.rst`.
 
 The error budget (`make budget`, equation 3 of the reference paper with the LNA's 25 dB and the paper's sigma_int of 500 nV^2 and a2 of 1, as no .noise of this chain exists yet) gives an equivalent noise figure of 33.1 dB and a margin of -8.3 dB at -43 dBm into the LNA, that is -18 dBm at the balun. With the paper's a2 the detector's noise dominates. The chain's own a2 and sigma_int replace them once the chain's .noise runs.
 
@@ -58,28 +70,58 @@ The error budget (`make budget`, equation 3 of the reference paper with the LNA'
 
 Balanced OOK data must be present from BIAS_ON until READY, because the fast loop centres on the mean of the detected signal during the hold. READY does not indicate a carrier. A burst that starts after READY meets an offset of half the swing, which only the slow pole removes.
 
+## Layout
+
+`make layout` draws the five cells into `build/gds/` with Magic and the kit's device generators (`layout/wairx_det.tcl`, and `layout/wairx_gain.tcl` for the four stages from their sizes), and adds the EXTBlock marker that Magic leaves off the rppd cells (`layout/extblock.py`). `signoff extract` gives the capacitance-only netlists that every bench simulates.
+
+| Cell | Size (um) | Drawn as |
+|---|---|---|
+| wairx_det | 74.0 x 37.1 | RFP's, RFN's and the dummy's 4 um units in two rows of mirrored groups (P D D N, N D D P) about one centre, dummy devices at the row ends, the replica row between them, a ptap guard ring; RFP and RFN on Metal5 spines at the left edge; the two loads split and interleaved; DOUT and DREF on matched Metal4 routes to the right edge |
+| wairx_gain1 | 22.2 x 79.0 | input pair as four units A B B A, loads as two halves each placed A B A B, cross-coupled capacitors mirrored about the pair's axis, tail below, header above |
+| wairx_gain2 | 22.2 x 82.1 | as gain1 |
+| wairx_gain3 | 24.2 x 114.3 | as gain1 |
+| wairx_gain4 | 33.0 x 113.7 | as gain1 |
+
+The stages' inputs sit on the left edge and their outputs on the right edge at the same heights (29.8 and 31.0 um), so gain1 to gain4 abut in a row behind the detector. The extraction holds only the wiring inside a cell, so the routes between cells keep estimated wire loads (cparasitic), sized from that plan:
+
+| Net | Estimate | Route |
+|---|---|---|
+| DOUT, DREF | 1 fF each | the detector's outputs cross to gain1's inputs across the cells' common edge |
+| O2, O3 | 1 fF each | abutting ports |
+| O1 | 8 fF each | also to the offset loop's feedback pair, which is not drawn |
+| O4 | 10 fF each | also to the buffer and the loop's filter, which are not drawn |
+
+1 fF covers about 13 um of Metal3, at the 0.075 fF/um that Magic extracts for a minimum-width wire. The plots below are made by `make plots` (`layout/plot.py`) from the GDS that make builds.
+
+![wairx_det](doc/layout_wairx_det.png)
+
+| ![wairx_gain1](doc/layout_wairx_gain1.png) | ![wairx_gain2](doc/layout_wairx_gain2.png) | ![wairx_gain3](doc/layout_wairx_gain3.png) | ![wairx_gain4](doc/layout_wairx_gain4.png) |
+|---|---|---|---|
+
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 with its Icarus co-simulation (ivlng), Icarus Verilog, Tcl with tcllib and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 with its Icarus co-simulation (ivlng), Icarus Verilog, Tcl with tcllib, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
 
 ```
+make layout   # the five drawn cells into build/gds
 make chain    # the whole receiver at tt: 5 Gb/s PRBS7 at -18 dBm, prints its figures
 make test     # Tcl tests of the measurements and the budget, sequencer testbench, d_cosim check
 ```
 
-CI runs `.ci/run`: it installs Tcl, make and patch, builds the sequencer, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints each chain run's CPU time, the pending list and its own wall time. A chain run at tt cost 17.3 CPU-minutes on this tree with only its 10 Gb/s run beside it, and the five corners 21.0 to 22.7 CPU-minutes in a `signoff run` with two more chain runs beside it on eight cores, which took 1716 s for the sign-off alone. That is above the 15 CPU-minutes set for a chain run at tt. The cost is device evaluation at the carrier's time step, and `doc/failures.md` (chain bench) gives the profile and what was cut. On a 2-core machine the six chain runs alone would take about 55 minutes.
+CI runs `.ci/run`: it installs Tcl, make and patch, builds the sequencer and the layout, runs `make test`, then `signoff run` on each configuration in `signoff/`, the five drawn cells' configurations beside the chain's, and prints each chain run's CPU time, the pending list, its own wall time and the CPU time of everything it ran, which must stay at or below 200 CPU-minutes. In the sign-off run behind the table a chain run cost 22.6 to 23.9 CPU-minutes (22.95 at tt, 24.9 at 10 Gb/s) with the six side by side on eight cores, and `signoff run signoff/wairx.toml` took 1567 s. The cost is device evaluation at the carrier's time step, and the extracted stages are simulated finger by finger; `doc/failures.md` (the drawn core, and chain bench) gives what was cut.
 
-`make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner, `make design` runs the block design benches at the five corners (figures in `doc/design_benches.md`), `make mismatch` runs the offset bench with 60 samples at ff_hot (the weakest loop gain) and ss_cold, `make crossings` runs each block's shortest bench at the crossed corners of `design/crossings.toml`, `make budget` prints the error budget, and `make signoff` runs the whole sign-off as CI does. `make design`, `make mismatch` and `make crossings` are not part of CI.
+`make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner, `make design` runs the block design benches at the five corners (figures in `doc/design_benches.md`), `make mismatch` runs the offset bench with 60 samples at ff_hot (the weakest loop gain) and ss_cold and with 300 samples at tt, `make extract` writes the drawn cells' extracted netlists into `build/extracted/`, `make plots` redraws the layout plots, `make crossings` runs each block's shortest bench at the crossed corners of `design/crossings.toml`, `make budget` prints the error budget, and `make signoff` runs the whole sign-off as CI does. `make design`, `make mismatch` and `make crossings` are not part of CI.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `ip/` | one subcircuit a file: `wairx_det`, `wairx_gain`, `wairx_buf`, `wairx_dcoc`, `wairx_bias`; `wairx_amp` and `wairx_core` wire them, `wairx` adds the sequencer through d_cosim |
+| `ip/` | one subcircuit a file: `wairx_det`, `wairx_gain1` to `wairx_gain4`, `wairx_buf`, `wairx_dcoc`, `wairx_bias`; `wairx_amp` and `wairx_core` wire them, `wairx` adds the sequencer through d_cosim |
+| `layout/` | Magic scripts of the detector and the four stages, the GDS fix-up and the plot script |
 | `rtl/` | the sequencer and its d_cosim shell |
 | `bench/` | the ngspice decks that signoff runs |
 | `design/` | block design benches, not locked rows |
 | `meas/`, `budget/` | the chain's eye measurement and the error budget (Tcl) |
 | `tests/` | tests of both, the sequencer testbench, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | review table, failure notes, design bench figures |
+| `signoff/` | the chain's configuration, one configuration of kind analog for each drawn cell (their corners in `signoff/analog/`), the locked limits and the pending list |
+| `doc/` | review table, failure notes, design bench figures, layout plots |

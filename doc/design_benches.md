@@ -1,6 +1,35 @@
 # Design benches
 
-These benches check each block against its budget with its real neighbour as load. They are not locked rows. Every figure below is one `signoff sim design/CONFIG.toml BENCH --corner CORNER` run on the schematic of the netlists committed with this file (no layout exists yet), the runs that `make design` makes, here run three at a time. The crossings come from `make crossings` and the mismatch runs from `make mismatch`, both on the same netlists. The stage sizes are written again in the design decks that load a block with its neighbours (`design/det*.sp`, `stage.sp`, `limiter.sp`), because they probe nodes inside those stages; they were checked against `ip/wairx_amp.spice` for this file. The detector's output level that the stand-in decks use is set once, in `design/det_level.spice`.
+These benches check each block against its budget with its real neighbour as load. They are not locked rows. The first section compares the drawn cells with their schematics; its figures name their runs. The sections after it are `signoff sim design/CONFIG.toml BENCH --corner CORNER` runs on the schematic, the runs that `make design` makes, here run three at a time. Each gain stage is its own cell with fixed sizes (`ip/wairx_gain1.spice` to `ip/wairx_gain4.spice`), and the design decks instantiate those cells. The stages were resized for the drawn core (bandwidth, attempt 3, in `doc/failures.md`): the tables of the gain product, the gain stages and the buffer are from the schematic netlists before that change (commit 7b44728, buffer of four units), and the stage figures there no longer hold; the drawn core's figures are in the first section. The crossings come from `make crossings` and the mismatch runs from `make mismatch`. The detector's output level that the stand-in decks use is set once, in `design/det_level.spice`.
+
+## Drawn core
+
+The detector and the four stages are drawn (`layout/`), and `signoff extract` gives their capacitance-only netlists. The extracted RF units carry rfmode=1 (all 28 devices whose gate is RFP or RFN in `build/extracted/wairx_det.spice`; the dummy and replica units do not) and are simulated finger by finger.
+
+Detector with gain1 as load, -18 dBm delivered into the bench balun (`bench/det_step.sp`). Schematic: `signoff sim signoff/wairx_det.toml det_step --corner CORNER --schematic`; extracted: `signoff run signoff/wairx_det.toml`.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Step S, schematic / extracted (mV) | 51.9 / 72.1 | 63.3 / 88.5 | 51.7 / 71.2 | 49.8 / 70.4 | 40.0 / 55.6 |
+| k, isolated "1", schematic / extracted | 0.685 / 0.660 | 0.631 / 0.607 | 0.644 / 0.613 | 0.712 / 0.695 | 0.721 / 0.695 |
+| S k, schematic / extracted (mV) | 35.6 / 47.6 | 40.0 / 53.7 | 33.3 / 43.7 | 35.5 / 48.9 | 28.9 / 38.6 |
+
+The extracted RF units have less gate resistance than the schematic's instances, so the balun delivers more gate swing for the same power (107 against 92 mV at tt in `design/det.sp`, a scratch configuration with the detector's layout key) and the step rises by 39 to 41%. The wiring on TAP and TAPREF (39 and 34 fF, 25 fF of TAP's to VSS) slows the output, and k falls by 0.02 to 0.03. With the units' strips on Metal1 and Metal2 over their whole length TAP carried 84 fF and k fell by 0.08 to 0.10 (wake, attempt 3, in `doc/failures.md`). S k, which the chain's swing follows, rises by 31 to 38%. DOUT and DREF carry 4.8 and 4.7 fF of wiring.
+
+Stage gain-bandwidth in the core, each with its next stage as load (`bench/stages.sp`), in GHz. Schematic: `signoff sim signoff/wairx_gain1.toml stages --corner CORNER --schematic`, which runs every stage from its schematic; extracted: `signoff run signoff/wairx_gainN.toml`, with only that stage drawn.
+
+| Stage | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| gain1, schematic / extracted (row min 6.33) | 8.98 / 8.54 | 8.00 / 7.65 | 6.66 / 6.34 | 10.48 / 9.93 | 8.99 / 8.46 |
+| gain2, schematic / extracted (row min 9.57) | 12.23 / 11.70 | 11.36 / 10.92 | 10.07 / 9.65 | 14.00 / 13.38 | 12.20 / 11.61 |
+| gain3, schematic / extracted (row min 9.37) | 12.28 / 11.72 | 12.01 / 11.50 | 9.86 / 9.40 | 13.74 / 13.12 | 11.53 / 10.97 |
+| gain4, schematic / extracted (row min 10.15) | 12.94 / 12.16 | 11.75 / 11.05 | 10.68 / 10.00 | 14.77 / 13.94 | 13.54 / 12.72 |
+
+The drawn stages keep 93.7 to 95.8% of the schematic's gain-bandwidth at ss_hot, the corner each row guards, and gain4's row is missed there (pending, `doc/failures.md`, gain4_gbw). The loss is the finger-by-finger simulation of the pair and the pair's drain-to-source coupling.
+
+The bandwidth row on the extracted core reads 3.62, 3.56, 3.26, 3.66 and 3.34 GHz at tt, ss_cold, ss_hot, ff_cold and ff_hot (`signoff run signoff/wairx.toml`), with 0.9, 2.0, 0.5, 1.4 and 0.5 dB of peaking (the same deck with a peaking measure, scratch configuration). A from DOUT-DREF to gain4's output is 16.8, 19.5, 10.0, 22.5 and 11.8.
+
+When the one parameterised stage cell became the four fixed cells, the bandwidth bench at tt gave 3.333 GHz and a gain to the buffer input of 15.82, as before the change (`signoff sim signoff/wairx.toml bandwidth --corner tt` on commit eb25a59, schematic).
 
 ## Gain product
 
@@ -117,6 +146,8 @@ The offset row is the 3 sigma of 60 samples with the locked seeds, whose standar
 | tt, 300 samples (`signoff sim signoff/wairx.toml offset --corner tt --samples 300 -j 2`) | 13.60 | 16.04 | 1.33 / 1.44 | 9.5 |
 | ff_hot, 60 samples, weakest loop gain, T 99 (`signoff sim signoff/wairx.toml offset --corner ff_hot --samples 60 -j 2`) | 14.45 | 15.79 | 1.44 / 1.56 | 9.3 |
 | ss_cold, 60 samples (`signoff sim signoff/wairx.toml offset --corner ss_cold --samples 60 -j 2`) | 16.07 | 18.15 | 1.09 / 1.19 | 9.4 |
+
+With the stages resized for the drawn core (bandwidth, attempt 3), the 300-sample run at tt on the schematic gives an output sigma of 4.53 mV and a 3 sigma of 13.4 to 13.8 mV about the mean (`signoff sim signoff/wairx.toml offset --corner tt --samples 300 --schematic`), and the locked row's 60 samples on the extracted core give 14.7 mV (`signoff run signoff/wairx.toml`).
 
 The split took 1.3 to 2.1 mV off the 60-sample figures and 2.4 mV off the 300-sample one, whose sigma fell from 5.32 to 4.46 mV. The first 60 of the 300 samples use the locked row's seeds and give its figure exactly. The two-unit figures at ff_hot and ss_cold are the earlier `make mismatch` runs and were not repeated. The buffer input's sigma moved as well, although no device ahead of it changed, which we take to be the random draws falling in a new order; the detector-to-dummy offset did not move.
 

@@ -1,6 +1,20 @@
 # Design failures
 
-Each entry is a failure met while building the transistor chain, with its cause and the fix. The first sections cover the redesign of the gain product (detector step, stage gain and buffer gain); the later ones the first cut. Every figure is from the schematic. Detector figures come from `design/det.sp` and `design/det_ac.sp`, stage and buffer figures from `design/stage.sp` and `design/limiter.sp`, bias figures from `design/bias.sp`, loop figures from `bench/loop.sp`, bandwidth figures from `bench/bandwidth.sp`, and chain figures from `bench/chain.sp`, each run with `signoff sim` at the corner named.
+Each entry is a failure met while building the chain, with its cause and the fix. The first section covers the drawing of the core, whose figures come from the extracted cells; the next ones the redesign of the gain product (detector step, stage gain and buffer gain) and the first cut, whose figures are from the schematic. Detector figures come from `design/det.sp` and `design/det_ac.sp`, stage and buffer figures from `design/stage.sp` and `design/limiter.sp`, bias figures from `design/bias.sp`, loop figures from `bench/loop.sp`, bandwidth figures from `bench/bandwidth.sp`, and chain figures from `bench/chain.sp`, each run with `signoff sim` at the corner named.
+
+## The drawn core
+
+Figures in this section come from `signoff sim` of the bench named on the extracted cells (the layout keys of `signoff/wairx.toml`, netlists of `signoff extract`) at the corner named, in the work tree or in a scratch copy of it as stated, unless an entry says schematic.
+
+- **The first drawn stages put the bandwidth row at 2.39 GHz at ff_hot**, against 3.04 GHz on the schematic of the same netlists (`bench/bandwidth.sp`). Two causes, taken apart on copies of the extracted netlists with chosen capacitors moved onto VDD and VSS: the devices are simulated finger by finger, which cost about 5% with no wiring at all (2.88 GHz), and the wiring cost the rest, about equally on the inputs and the outputs. The largest single terms were each stage's output-to-tail coupling (22.9 fF a side in gain4), where drain and source strips of the pair ran side by side on Metal1 and Metal2 under tracks that crossed every strip, and the antiphase input-to-output coupling, which the stage gain multiplies. Fixed over bandwidth, attempts 1 to 3 below.
+- **The detector's step rose from 51.9 to 72.2 mV at tt on the first extraction, and k fell from 0.69 to 0.59** (`design/det.sp` in a scratch configuration with the detector's layout key). The extracted RF units carry rfmode=1 and are simulated finger by finger, with less gate resistance than the schematic's instances, so the balun delivers a larger gate swing for the same -18 dBm (107 against 92 mV, input resistance 11 against 20 ohm). That part is kept: S k, the figure the chain follows, rose. The fall of k came from the wiring on TAP and TAPREF (84 and 79 fF), where each unit's drain and source strips ran on Metal1 and Metal2 over the whole finger beside each other; it cost the wake row at ss_hot (wake, attempt 3).
+
+- **Magic exits with status 0 after an error in its script**, so a broken `layout/wairx_gain.tcl` left the previous GDS in place and make carried on with it. Fix: make deletes Magic's output before the run and fails when the log holds an error line.
+- **The chain's trapezoidal rule stalled at its first femtoseconds on the extracted core** ("timestep too small", trouble at the VDD source's branch) at tt, ss_cold, ff_cold, ff_hot and at 10 Gb/s, and not at ss_hot. Replacing any one drawn cell by its schematic let it start, so no single cell was at fault. `option rshunt=1e12` (1 pA/V from every node to ground) let every corner start on one set of netlists but not on the next (tt, ff_cold and 10 Gb/s failed again after the detector's strips changed). Fix: the bench feeds VDD through 10 mohm, 0.3 mV at 30 mA, so that no ideal source sits straight on the core's capacitance; the first 3 ns of the three failing decks then ran (ngspice in a scratch folder), and the whole sign-off run after it. rshunt stays.
+- **The first drawn core made the chain run cost 42.8 CPU-minutes at tt** (`signoff sim signoff/wairx.toml chain --corner tt`, scratch copy, loaded machine), against 17 to 22 on the schematic. The extraction simulates every finger as a device: 749 MOS devices against about 220, 365 of them in the four headers' 10 um fingers. Fix: the headers in 30 um fingers (122 devices), the tails in 10 um fingers, and the detector's replica row with two dummy devices at each end instead of nine; 445 devices, and 22.6 to 23.9 CPU-minutes a chain run in `signoff run signoff/wairx.toml` with the six chain runs side by side (22.95 at tt, 24.9 at 10 Gb/s). Headers in 60 um fingers would have cut 60 devices more, but they lowered every stage's gain-bandwidth by 1 to 2% on the schematic and the extraction alike (`bench/stages.sp` at ss_hot), and were not kept.
+- **The planted circuit fault of the plan no longer fails the bandwidth row.** Without the loop's gate capacitors XCGP and XCGN the row fell from 3.05 to 2.83 GHz at ff_hot on the schematic of the earlier stages, but it reads 3.15 GHz at ff_hot and 3.16 at ss_hot on the drawn core with the stages of bandwidth, attempt 3. The fault was dropped, since a design is not made weaker to catch it. A second candidate, the line servo's input pair with its gates swapped in the bias, fails the start-up row (259 ns at tt and ss_cold against 100), but that row reruns a 3 CPU-minute bench at five corners; a third, the buffer's outer devices at 0.26 um, left the bandwidth row at 3.15 GHz. The circuit fault is the offset loop's filter capacitor with a digit dropped from its length (a tenth of its area), which fails loop_pm_fast at every corner run (18.7, 2.8 and 40.1 degrees at tt, ff_cold and ss_hot; `bench/loop.sp`, extracted core), a bench of about 16 s a corner.
+- **gain4's gain-bandwidth on its drawn cell is 93.7% of the schematic's at ss_hot**, against the 95% that its configuration's row guards. Recorded as gain4_gbw, attempts 1 to 3 below.
+- **The pair strips are contacted over 30% of a 10 um finger** to keep drain and source metal short (`layout/wairx_gain.tcl`), and the extraction holds no resistance, so the silicided diffusion's drop to the contacts is not simulated. A hand estimate at 7 ohm per square puts it near 10 mV at the far end of a gain4 finger, a few percent of gm. At 50% coverage gain4's row read 92.9% instead of 93.7% and the bandwidth row about 1% lower. Open: the loss is not in any simulated figure.
 
 ## Redesign of the gain product
 
@@ -93,6 +107,34 @@ Closing the row at the hot corners needs more gain-bandwidth per stage than thes
 ### wake, attempt 2
 
 What changed: the offset loop's filter moved ahead of its two sense stages (85 kohm and 282 kohm a side, 10 pF, FAST shorting the 282 kohm), so that they amplify the mean of gain4's output and the loop centres the level rather than the sign; the first sense stage got PMOS loads that set their own common mode and a 32 um by 2 um pair; the feedback pair's gates got 40 fF to VSS. The loop gain is 102 to 301 and the fast crossover 8 to 29 MHz; the loop wake bench leaves 2.7 to 7.7% of the swing when FAST falls. Wake (ns): tt 56.5, ss_cold 81.5, ss_hot 31.7, ff_cold 81.5, ff_hot 31.5, met at every corner. Bit errors after EN + 100 ns: 0 at every corner, so function_tt and function are met again.
+
+### wake, attempt 3
+
+The row was met on the schematic (46 to 81 ns) and missed on the first extracted core: at ss_hot no bit was found after which every 32-bit window stays within 10% of centre (the last window stood 10.6% off), while tt, ss_cold, ff_cold and ff_hot woke in 56.0, 45.2, 15.8 and 48.9 ns (`signoff run signoff/wairx.toml`, extracted, before this attempt; swing 420.3, 422.0, 197.1, 559.2 and 268.8 mV). The detector's k had fallen from 0.64 to 0.54 at ss_hot with TAP's wiring, and with it the intersymbol interference that moves a window's centre rose. What changed: each unit's strips are contacted over the middle half and stay on Metal1 up to their own track (TAP 84 to 39 fF, k 0.61 at ss_hot), and the replica row lost its padding. Wake (ns): tt 23.6, ss_cold 25.4, ss_hot 100.4, ff_cold 15.7, ff_hot 45.7 (`signoff run signoff/wairx.toml`, extracted core). Missed at ss_hot by 0.4 ns: the windows there stand 8 to 10% off centre to the end of the run (9.8% in the last), so the wake is set by where the last window above 10% ends. Bit errors after EN + 100 ns: 0 at every corner; swing tt 445.8, ss_cold 445.6, ss_hot 213.3, ff_cold 582.2, ff_hot 286.3 mV. The row stays pending with 100.4 ns. Moving the TAP and TAPREF tracks apart was tried and broke the cascode's TAPREF connection (DRC and LVS), and was not finished.
+
+### bandwidth, attempt 1
+
+The row was met on the schematic (3.05 to 3.37 GHz) and missed on the first drawn stages (2.39 GHz at ff_hot). What changed: the pair's strips each meet only their own track (sources drop to TAIL below the contacts, drains rise to the outputs above), only the middle 30% of a 10 um strip is contacted, the input tracks run below the gate row and never under a drain, the output tracks sit 1.5 um apart and the output jogs 2 um apart; and the routes between cells took estimates sized from the drawn ports (DOUT, DREF, O2 and O3 from 6 and 5 fF to 1 fF, O1 and O4 kept at 8 and 10 fF). gain4's output-to-tail coupling fell from 22.9 to 7.6 fF and its antiphase input-output coupling from 3.2 to 1.2 fF. Bandwidth row: ff_hot 2.52 GHz, ss_cold 2.83 GHz (`signoff sim` of `bench/bandwidth.sp`, extracted stages, in a scratch configuration); tt, ss_hot and ff_cold were not run. Missed. Removing every extracted wiring capacitor of one stage at a time gave 2.60 to 2.63 GHz at ff_hot, so no single stage held the rest.
+
+### bandwidth, attempt 2
+
+What changed, on the drawn stages of attempt 1: each load 3 um wide instead of 6 um at the same resistance (less of the rppd's own capacitance on the output), gain1's load 15% lower, and the cross-coupled capacitors of gain2 and gain4 1.3 times larger in area. Bandwidth row (GHz, peaking in dB): tt 3.23 (0.83), ss_cold 3.16 (3.23), ss_hot 2.98 (0.83), ff_cold 3.28 (1.25), ff_hot 3.07 (0.53), with A 9.5 to 17.5 (`signoff sim` of `bench/bandwidth.sp` with a peaking measure added, extracted stages, in a scratch copy of the tree). Missed at ss_hot, and the chain peaked by 3.2 dB at ss_cold. Variants of the same run: capacitors 1.2 to 1.45 times on other stages gave ss_hot 2.97 to 3.00 GHz with 3.1 to 5.2 dB of peaking at ss_cold; without gain4's larger capacitors the peaking fell to 2.3 dB and ff_hot to 2.92 GHz. The stage gain spread over temperature sets the limit: capacitors that hold the hot corners over-neutralise the cold ones.
+
+### bandwidth, attempt 3
+
+What changed: more stage current and lower loads, which buy gain-bandwidth where larger capacitors only buy peaking. The tails are 60, 110, 150 and 350 um (10 um fingers, which run about 10% denser than the VBN line's 5 um ones, so the stage currents rose by about 1.3 times), the loads are 3 um wide (4 um in gain4) at 0.85 of the earlier resistance, the cross-coupled capacitors of gain2 to gain4 are 1.15 times larger in area, and the headers keep their widths in 30 um fingers. Bandwidth row (GHz): tt 3.62, ss_cold 3.56, ss_hot 3.26, ff_cold 3.66, ff_hot 3.34, met at every corner on the extracted core (`signoff run signoff/wairx.toml`); the peaking is 0.5 to 2.0 dB, most at ss_cold (the same deck with a peaking measure, scratch configuration). A from DOUT-DREF to gain4's output is 10.0 to 22.5 (11.2 to 20.1 before), power 43.0 mW at tt (38.8 before), and the fast phase margin at ff_cold 63.0 degrees. Tails of 70, 120, 160 and 390 um gave 3.33 to 3.81 GHz but A up to 27.4 at ff_cold, where the fast phase margin fell to 59.5 degrees; not kept.
+
+### gain4_gbw, attempt 1
+
+The row of `signoff/wairx_gain4.toml` holds gain4's gain-bandwidth in the core, the buffer as load, at 95% of the schematic's figure at ss_hot. On the layout of bandwidth, attempt 1 (earlier sizes) gain4 gave 9.15 GHz against the schematic's 9.94 (92.1%; `signoff sim signoff/wairx_gain4.toml stages --corner ss_hot`, the other corners not run). Missed; gain1 to gain3 were at 93 to 94% then.
+
+### gain4_gbw, attempt 2
+
+With the sizes of bandwidth, attempt 3 and every pair strip contacted over half its finger, gain4 gave 9.92 GHz against the schematic's 10.68 (92.9%) at ss_hot; moving gain4's OUTN track from 1.5 to 3.0 um above OUTP changed it by less than 0.1%. Missed.
+
+### gain4_gbw, attempt 3
+
+gain4's pair in 17.5 um fingers (8 a side instead of 14, schematic and layout) gave 10.18 GHz against 10.87 (93.7%), and the final layout, 10 um fingers contacted over 30%, gives 10.00 GHz against 10.68 (93.7%) at ss_hot and 10.8 to 13.9 GHz at the other corners (`signoff run signoff/wairx_gain4.toml`). Missed at ss_hot. Analysis, on copies of the extracted netlist with chosen capacitors moved onto VDD and VSS: with no wiring capacitance at all gain4 gives 10.40 GHz (97.4%), so the finger-by-finger simulation costs 2.6% and the wiring 3.9%. Removing only the output-to-tail coupling (7.6 fF a side) gives 10.15 GHz, only OUTP to OUTN (3.0 fF) 10.11, only the outputs to VSS 10.07, and all of the outputs' 10.41. The output node carries the buffer's 172 fF, so gain4 has the least node of its own to spare. The row stays pending with 10.00 GHz; the chain's bandwidth row, which is the specification's, is met at every corner.
 
 ## First cut
 
