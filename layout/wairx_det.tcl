@@ -518,19 +518,15 @@ set sel_high {16.4 17.0 17.6}
 set vdd_low 5.5
 set vdd_high 15.7
 foreach {low high w x} $legs k {0 1 2} {
-    set t [mos $low sg13_lv_pmos 90 $x 6.2 $w 0.13 1]
-    strip_drop [strip $t 0] $load_a2
-    strip_drop [strip $t 1] $vdd_low
-    cut 1 [lindex [strip $t 1] 0] $vdd_low
-    gate_drop [gate $t] [lindex $sel_low $k]
-    hwire metal4 [lindex $sel_low $k] [expr {[lindex [gate $t] 0] - 0.15}] [expr {[lindex $riser_sel $k] + 0.15}]
-
-    set t [mos $high sg13_lv_pmos 270 $x 13.57 $w 0.13 1]
-    strip_drop [strip $t 0] $load_b2
-    strip_drop [strip $t 1] $vdd_high
-    cut 1 [lindex [strip $t 1] 0] $vdd_high
-    gate_drop [gate $t] [lindex $sel_high $k]
-    hwire metal4 [lindex $sel_high $k] [expr {[lindex [gate $t] 0] - 0.15}] [expr {[lindex $riser_sel $k] + 0.15}]
+    foreach name [list $low $high] orient {90 270} y {6.2 13.57} load [list $load_a2 $load_b2] \
+            vdd [list $vdd_low $vdd_high] sel [list [lindex $sel_low $k] [lindex $sel_high $k]] {
+        set t [mos $name sg13_lv_pmos $orient $x $y $w 0.13 1]
+        strip_drop [strip $t 0] $load
+        strip_drop [strip $t 1] $vdd
+        cut 1 [lindex [strip $t 1] 0] $vdd
+        gate_drop [gate $t] $sel
+        hwire metal4 $sel [expr {[lindex [gate $t] 0] - 0.15}] [expr {[lindex $riser_sel $k] + 0.15}]
+    }
 }
 foreach y [list $vdd_low $vdd_high] {
     rect nwell 65.0 [expr {$y - 0.6}] 71.9 [expr {$y == $vdd_low ? 7.95 : 16.3}]

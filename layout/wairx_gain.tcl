@@ -55,6 +55,21 @@ proc port_label {name layer x y index} {
     port make $index
 }
 
+# A row of fingers with a track across each end of the strips, even strips
+# on the lower track and odd ones on the upper, and the ring tied to the
+# lower; returns the first and last strip and the ring's x
+proc finger_row {name type x y finger nf lower upper} {
+    device $name $type $x $y w $finger l 0.26 nf $nf guard 1 topc 1 botc 1
+    set first [expr {$x - $nf * 0.32}]
+    set last [expr {$first + $nf * 0.64}]
+    set ring [expr {$x - $nf * 0.32 - 0.51}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        cut 2 [expr {$first + $i * 0.64}] [expr {$i % 2 ? $upper : $lower}]
+    }
+    stack $ring $lower 1 3
+    return [list $first $last $ring]
+}
+
 # STAGE
 # One cell per stage, from its schematic sizes in um. Every row of devices
 # carries its nets on tracks across the source and drain strips, even strips
@@ -110,19 +125,11 @@ proc stage {cell pair_w pair_ng tail_w tail_ng head_w head_ng load_w load_l cap_
     # Two rows, VSS and TAIL tracks across each, gate out on top.
     set tail_y [list [expr {$tail_finger / 2.0 + 2.3}] [expr {1.5 * $tail_finger + 4.3}]]
     foreach nf $tail_rows y $tail_y row {0 1} {
-        device tail$row sg13_lv_nmos $xc $y w $tail_finger l 0.26 nf $nf guard 1 topc 1 botc 1
-        set first [expr {$xc - $nf * 0.32}]
-        set last [expr {$first + $nf * 0.64}]
-        set ring [expr {$xc - $nf * 0.32 - 0.51}]
         set vss($row) [expr {$y - 1.2}]
         set tail($row) [expr {$y + 1.2}]
+        lassign [finger_row tail$row sg13_lv_nmos $xc $y $tail_finger $nf $vss($row) $tail($row)] first last ring
         hwire metal3 $vss($row) [expr {min($ring - 0.2, $xc - 2.0)}] [expr {max($last + 0.2, $xc + 2.0)}] 0.5
         hwire metal3 $tail($row) [expr {$first - 0.2}] [expr {$last + 0.2}] 0.5
-        for {set i 0} {$i <= $nf} {incr i} {
-            set x [expr {$first + $i * 0.64}]
-            cut 2 $x [expr {$i % 2 ? $tail($row) : $vss($row)}]
-        }
-        stack $ring $vss($row) 1 3
         set gate [expr {$y + $tail_finger / 2.0 + 0.22}]
         rect metal2 [expr {$vbn_x - 0.15}] [expr {$gate - 0.145}] [expr {$last - 0.22}] [expr {$gate + 0.145}]
         hwire metal2 [expr {2 * $y - $gate}] [expr {$first + 0.22}] [expr {$last - 0.22}] 0.29
@@ -277,20 +284,12 @@ proc stage {cell pair_w pair_ng tail_w tail_ng head_w head_ng load_w load_l cap_
     for {set row 0} {$row < $rows} {incr row} {
         set nf [expr {$head_ng / $rows + ($row < $head_ng % $rows)}]
         set y [expr {$row_y + $row * ($head_finger + 3.2)}]
-        device head$row sg13_lv_pmos $xc $y w $head_finger l 0.26 nf $nf guard 1 topc 1 botc 1
-        set first [expr {$xc - $nf * 0.32}]
-        set last [expr {$first + $nf * 0.64}]
-        set ring [expr {$xc - $nf * 0.32 - 0.51}]
         set vddl($row) [expr {$y - 2.0}]
         set vdd($row) [expr {$y + 2.0}]
+        lassign [finger_row head$row sg13_lv_pmos $xc $y $head_finger $nf $vdd($row) $vddl($row)] first last ring
         set track_reach [expr {$load_pitch + 0.8}]
         hwire metal3 $vdd($row) [expr {min($ring - 0.2, $xc - $track_reach)}] [expr {max($last + 0.2, $xc + $track_reach)}] 0.5
         hwire metal3 $vddl($row) [expr {min($first - 0.2, $xc - $track_reach)}] [expr {max($last + 0.2, $xc + $track_reach)}] 0.5
-        for {set i 0} {$i <= $nf} {incr i} {
-            set x [expr {$first + $i * 0.64}]
-            cut 2 $x [expr {$i % 2 ? $vddl($row) : $vdd($row)}]
-        }
-        stack $ring $vdd($row) 1 3
         set gate [expr {$y - $head_finger / 2.0 - 0.22}]
         rect metal2 [expr {$first + 0.22}] [expr {$gate - 0.145}] [expr {$off_x + 0.15}] [expr {$gate + 0.145}]
         hwire metal2 [expr {2 * $y - $gate}] [expr {$first + 0.22}] [expr {$last - 0.22}] 0.29

@@ -130,11 +130,11 @@ The row of `signoff/wairx_gain4.toml` holds gain4's gain-bandwidth in the core, 
 
 ### gain4_gbw, attempt 2
 
-With the sizes of bandwidth, attempt 3 and every pair strip contacted over half its finger, gain4 gave 9.92 GHz against the schematic's 10.68 (92.9%) at ss_hot; moving gain4's OUTN track from 1.5 to 3.0 um above OUTP changed it by less than 0.1%. Missed.
+With the sizes of bandwidth, attempt 3 and every pair strip contacted over half its finger, gain4 gave 9.92 GHz against the schematic's 10.68 (92.9%) at ss_hot (`signoff sim signoff/wairx_gain4.toml stages --corner ss_hot`, the other corners not run); moving gain4's OUTN track from 1.5 to 3.0 um above OUTP changed it by less than 0.1%. Missed.
 
 ### gain4_gbw, attempt 3
 
-gain4's pair in 17.5 um fingers (8 a side instead of 14, schematic and layout) gave 10.18 GHz against 10.87 (93.7%), and the final layout, 10 um fingers contacted over 30%, gives 10.00 GHz against 10.68 (93.7%) at ss_hot and 10.8 to 13.9 GHz at the other corners (`signoff run signoff/wairx_gain4.toml`). Missed at ss_hot. Analysis, on copies of the extracted netlist with chosen capacitors moved onto VDD and VSS: with no wiring capacitance at all gain4 gives 10.40 GHz (97.4%), so the finger-by-finger simulation costs 2.6% and the wiring 3.9%. Removing only the output-to-tail coupling (7.6 fF a side) gives 10.15 GHz, only OUTP to OUTN (3.0 fF) 10.11, only the outputs to VSS 10.07, and all of the outputs' 10.41. The output node carries the buffer's 172 fF, so gain4 has the least node of its own to spare. The row stays pending with 10.00 GHz; the chain's bandwidth row, which is the specification's, is met at every corner.
+gain4's pair in 17.5 um fingers (8 a side instead of 14, schematic and layout) gave 10.18 GHz against 10.87 (93.7%) at ss_hot (the same command, the other corners not run, not kept), and the final layout, 10 um fingers contacted over 30%, gives 10.00 GHz against 10.68 (93.7%) at ss_hot and 10.8 to 13.9 GHz at the other corners (`signoff run signoff/wairx_gain4.toml`). Missed at ss_hot. Analysis, on copies of the extracted netlist with chosen capacitors moved onto VDD and VSS: with no wiring capacitance at all gain4 gives 10.40 GHz (97.4%), so the finger-by-finger simulation costs 2.6% and the wiring 3.9%. Removing only the output-to-tail coupling (7.6 fF a side) gives 10.15 GHz, only OUTP to OUTN (3.0 fF) 10.11, only the outputs to VSS 10.07, and all of the outputs' 10.41. The output node carries the buffer's 172 fF, so gain4 has the least node of its own to spare. The row stays pending with 10.00 GHz; the chain's bandwidth row, which is the specification's, is met at every corner.
 
 ## First cut
 
