@@ -91,7 +91,7 @@ The stages' inputs sit on the left edge and their outputs on the right edge at t
 | O1 | 8 fF each | also to the offset loop's feedback pair, which is not drawn |
 | O4 | 10 fF each | also to the buffer and the loop's filter, which are not drawn |
 
-1 fF covers about 13 um of Metal3, at the 0.065 to 0.075 fF/um that Magic extracted for a minimum-width wire 100 um long on Metal2 to Metal5 (a scratch extraction with the kit's rules, not committed). The plots below are made by `make plots` (`layout/plot.py`) from the GDS that make builds.
+1 fF covers about 15 um of Metal3: Magic extracted 0.065 fF/um for a minimum-width Metal3 wire 100 um long, and 0.057 to 0.073 fF/um from Metal5 to Metal2 (a scratch extraction with the kit's rules, not committed). The plots below are made by `make plots` (`layout/plot.py`) from the GDS that make builds.
 
 ![wairx_det](doc/layout_wairx_det.png)
 
