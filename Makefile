@@ -7,7 +7,7 @@ SHELL := /bin/bash
 
 RTL := rtl/wairx_seq.sv rtl/wairx_seq_cosim.sv
 
-.PHONY: all rtl layout extract plots test seq-test chain sim budget design mismatch crossings signoff clean
+.PHONY: all rtl model layout extract plots test seq-test flow flow-figures chain sim budget design mismatch crossings signoff clean
 
 # Design benches, config:bench, each run at the corners below one after another
 DESIGN_BENCHES := det:det det:det_wake det:det_ac det:det_pd det:det_cap \
@@ -25,7 +25,7 @@ MISMATCH_TT_SAMPLES ?= 300
 CROSSING_BENCHES ?= det det_ac stage limiter bias loop bandwidth
 CROSSING_CORNERS ?= ss_cold_hv ff_hot_lv ss_bcs ff_wcs
 
-all: rtl layout
+all: rtl model layout flow
 
 # LOGIC
 rtl: build/rtl/wairx_seq_cosim.vvp
@@ -40,6 +40,45 @@ build/rtl/wairx_seq_tb.vvp: rtl/wairx_seq.sv tests/wairx_seq_tb.sv
 
 seq-test: build/rtl/wairx_seq_tb.vvp
 	vvp -n $<
+
+# FLOW
+# The sequencer through the stock ORFS flow on one core. Every source change
+# reruns it from synthesis, so no stage keeps results of an older netlist. The
+# figures are read from the routed design in a session of their own.
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/wairx_seq/base
+FLOW_REPORTS := $(FLOW_WORK)/reports/ihp-sg13g2/wairx_seq/base
+FLOW_SOURCES := rtl/wairx_seq.sv flow/config.mk flow/wairx_seq.sdc flow/tracks.tcl flow/fastroute.tcl flow/post_cts.tcl
+
+flow: $(FLOW_RESULTS)/6_final.odb build/flow/wairx_seq.spice
+
+$(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef &: $(FLOW_SOURCES)
+	rm -rf $(addprefix $(FLOW_WORK)/,logs objects reports results)
+	mkdir -p $(FLOW_WORK)
+	env -u MAKEFLAGS -u MAKEOVERRIDES -u MFLAGS make -C $(FLOW_HOME) \
+	    DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(FLOW_WORK) \
+	    FLOW_HOME=$(FLOW_HOME) NUM_CORES=1 PYTHON_EXE=python3 finish \
+	    > $(FLOW_WORK)/flow.log 2>&1 || { tail -n 40 $(FLOW_WORK)/flow.log; exit 1; }
+
+# The gate-level sequencer as kit transistors, for the power-down bench
+build/flow/wairx_seq.spice: $(FLOW_RESULTS)/6_final.v flow/spice.tcl
+	tclsh flow/spice.tcl $< $@ 'clk en hold[4] hold[3] hold[2] hold[1] hold[0] bias_on fast ready'
+
+flow-figures: $(FLOW_RESULTS)/6_final.odb
+	rm -f $(FLOW_WORK)/figures.txt
+	FLOW_HOME=$(FLOW_HOME) RESULTS_DIR=$(FLOW_RESULTS) REPORTS_DIR=$(FLOW_REPORTS) \
+	    SDC=flow/wairx_seq.sdc FIGURES=$(FLOW_WORK)/figures.txt \
+	    openroad -no_splash -no_init -exit flow/figures.tcl > $(FLOW_WORK)/figures.log 2>&1 \
+	    || { tail -n 20 $(FLOW_WORK)/figures.log >&2; exit 1; }
+	cat $(FLOW_WORK)/figures.txt
+
+# MODEL
+model: build/model/wairx.osdi
+
+build/model/wairx.osdi: model/wairx.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # LAYOUT
 # Magic draws each cell from the kit's device generators into build/gds; the
@@ -72,6 +111,14 @@ $(GAIN_GDS) &: layout/wairx_gain.tcl layout/extblock.py
 # Layout plots for doc/, made from the GDS that make builds
 plots: layout
 	$(PYTHON_EXE) layout/plot.py $(foreach cell,$(DRAWN),build/gds/$(cell).gds doc/layout_$(cell).png)
+
+# Datasheet plots for doc/ from a sign-off run. PLOT_LOOP takes the loop gain
+# from another run, for runs made before bench/loop.sp wrote it.
+PLOT_RUN ?= build/signoff/wairx
+.PHONY: datasheet-plots
+datasheet-plots:
+	@command -v gnuplot >/dev/null || { echo "datasheet-plots: gnuplot is missing, install the Debian package gnuplot-nox"; exit 1; }
+	tclsh doc/plots.tcl $(PLOT_RUN) $(if $(PLOT_LOOP),--loop $(PLOT_LOOP))
 
 # Extracted netlists of the drawn cells, for design iterations
 extract: layout
@@ -124,8 +171,11 @@ mismatch: rtl
 	done | tee build/mismatch.log
 	! grep -Eq 'runs failed|not measured|gave no value' build/mismatch.log
 
+# The budget with this chain's sigma_int and a2, as the model bench wrote them
+# at tt in the last sign-off run
+BUDGET_RUN ?= build/signoff/wairx/spec/model/tt
 budget:
-	tclsh budget/error_budget.tcl budget/paper.txt
+	tclsh budget/error_budget.tcl $(BUDGET_RUN)/budget.txt
 
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG)

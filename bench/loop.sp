@@ -36,6 +36,11 @@ VACN acn 0 dc 0 ac 0.5 180
 XLOAD vterm outp outn bench_load
 
 .control
+* LOOP GAIN FILES
+* One a mode, for the datasheet: frequency, gain in dB and phase in degrees
+set wr_singlescale
+set wr_vecnames
+
 op
 let vdd_level = v(vdd)
 
@@ -53,6 +58,9 @@ let ugf_fast_mhz = ugf_fast/1e6
 echo "pm_fast_deg = $&pm_fast_deg"
 echo "ugf_fast_mhz = $&ugf_fast_mhz"
 echo "loop_gain_fast = $&gain_fast"
+let loop_db = db(t)
+let loop_deg = tph
+wrdata loop_fast.dat loop_db loop_deg
 
 * SLOW MODE
 alter vfast dc = 0
@@ -72,6 +80,9 @@ echo "pm_slow_deg = $&pm_slow_deg"
 echo "ugf_slow_mhz = $&ugf_slow_mhz"
 echo "loop_gain_slow = $&gain_slow"
 echo "slow_pole_khz = $&slow_pole_khz"
+let loop_db = db(t)
+let loop_deg = tph
+wrdata loop_slow.dat loop_db loop_deg
 .endc
 
 .end

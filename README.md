@@ -106,6 +106,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 make layout   # the five drawn cells into build/gds
 make chain    # the whole receiver at tt: 5 Gb/s PRBS7 at -18 dBm, prints its figures
 make test     # Tcl tests of the measurements and the budget, sequencer testbench, d_cosim check
+make flow     # the sequencer through OpenROAD into build/flow, and its gate-level SPICE
 ```
 
 CI runs `.ci/run`: it installs Tcl, make and patch, builds the sequencer and the layout, runs `make test`, then `signoff run` on each configuration in `signoff/`, the five drawn cells' configurations beside the chain's, and prints each chain run's CPU time, the pending list, its own wall time and the CPU time of everything it ran, which must stay at or below 200 CPU-minutes. In the sign-off run behind the table a chain run cost 22.6 to 23.9 CPU-minutes (22.95 at tt, 24.9 at 10 Gb/s) with the six side by side on eight cores, and `signoff run signoff/wairx.toml` took 1567 s. The cost is device evaluation at the carrier's time step, and the extracted stages are simulated finger by finger; `doc/failures.md` (the drawn core, and chain bench) gives what was cut.
@@ -119,6 +120,7 @@ CI runs `.ci/run`: it installs Tcl, make and patch, builds the sequencer and the
 | `ip/` | one subcircuit a file: `wairx_det`, `wairx_gain1` to `wairx_gain4`, `wairx_buf`, `wairx_dcoc`, `wairx_bias`; `wairx_amp` and `wairx_core` wire them, `wairx` adds the sequencer through d_cosim |
 | `layout/` | Magic scripts of the detector and the four stages, the GDS fix-up and the plot script |
 | `rtl/` | the sequencer and its d_cosim shell |
+| `flow/` | the sequencer's configuration of the stock OpenROAD flow, its constraints, the script that reads its figures, and the generator of its gate-level SPICE for the power-down bench |
 | `bench/` | the ngspice decks that signoff runs |
 | `design/` | block design benches, not locked rows |
 | `meas/`, `budget/` | the chain's eye measurement and the error budget (Tcl) |
