@@ -112,8 +112,13 @@ schematic.
      - The model's transistor runs and a powerdown run with RF leave no CI
        margin.
      - medium
-     - No RF in powerdown, at most 20 ns of carrier in the model's run.
-     - ``.ci/run`` prints its wall time.
+     - No RF in powerdown. The model's short transistor run carries 12.5 ns
+       of carrier, started centred so that it needs no wake, and its
+       detector fit 4 ns with gain1 and gain2 as load. The model fault is
+       aimed at the bandwidth row, an AC bench, and the power-down deck with
+       the gate-level sequencer takes steps of up to 100 ps.
+     - ``.ci/run`` prints its wall time and the CPU time of all it ran, and
+       fails above 200 CPU-minutes; README (Use).
    * - R14
      - At 0.5 mA the detector's 5 GHz pole allows 80 fF, less than gain1's
        input.
@@ -338,12 +343,17 @@ schematic, and name their run.
        corners run by hand; CI reruns it at all five. The loop's gate
        capacitors left out, the plan's example, no longer fail the bandwidth
        row on the drawn core (3.15 GHz at ff_hot), so that fault was not
-       kept. The layout fault puts one RF unit's drain on the TAPREF track, a
-       connection made once, which LVS refuses.
-     - ``tests/faults/filter_cap_digit_dropped.patch``
+       kept. The model's fault is in the loop too: its feedback pair written
+       80 um wide instead of 8 um, which fails the bandwidth row (2.72 GHz at
+       ff_hot) and moves the model's fitted loop gain from 16.5 to 32.7 and
+       its SNR from 25.1 to 19.6 dB at tt. The layout fault puts one RF
+       unit's drain on the TAPREF track, a connection made once, which LVS
+       refuses.
+     - ``tests/faults/filter_cap_digit_dropped.patch`` and
+       ``tests/faults/feedback_pair_width_digit.patch``
        (``signoff/wairx.toml``) and
        ``tests/faults/rf_unit_drain_on_tapref.patch``
-       (``signoff/wairx_det.toml``), both in CI.
+       (``signoff/wairx_det.toml``), all in CI.
    * - D5
      - At 25 CPU-minutes a chain run, six chain runs take 91 to 98 minutes
        on 2 cores and leave too little of CI's 120 minutes.

@@ -22,10 +22,7 @@ proc plots::read_lines {path} {
     return $lines
 }
 
-# Plain decimal numbers only, because Tcl would also take nan, inf and hex
-proc plots::is_number {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-}
+interp alias {} plots::is_number {} eye::is_number
 
 # Fields of one CSV line; quoted fields may hold commas and doubled quotes.
 proc plots::split_csv {line} {
@@ -172,39 +169,7 @@ proc plots::read_figure {path name} {
 
 # An ngspice wrdata file with wr_vecnames, as a dict of columns
 proc plots::read_columns {path columns} {
-    set lines [read_lines $path]
-    if {[llength $lines] < 2} {
-        error "plots: $path holds no data"
-    }
-    set header [lindex $lines 0]
-    set positions {}
-    foreach name $columns {
-        set position [lsearch -exact $header $name]
-        if {$position < 0} {
-            error "plots: column $name missing in $path"
-        }
-        lappend positions $position
-    }
-    set data [dict create]
-    foreach name $columns {
-        dict set data $name {}
-    }
-    set width [llength $header]
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {[llength $line] != $width} {
-            error "plots: line $number of $path has [llength $line] fields, not $width"
-        }
-        foreach name $columns position $positions {
-            set value [lindex $line $position]
-            if {![is_number $value]} {
-                error "plots: line $number of $path: '$value' is not a number"
-            }
-            dict lappend data $name $value
-        }
-    }
-    return $data
+    return [eye::read_table $path $columns]
 }
 
 # RUN FOLDERS

@@ -7,32 +7,31 @@ namespace eval eye {
     variable window_bits 32
 }
 
-# WAVEFORM FILE
-proc eye::read_waves {path} {
-    variable columns
+# WAVEFORM FILES
+# An ngspice wrdata file with wr_vecnames: a header of names, then rows of
+# numbers. Only the named columns are kept, each a list in a dict.
+proc eye::read_table {path columns} {
     if {![file readable $path]} {
         error "eye: cannot read $path"
     }
     set channel [open $path r]
     set lines [split [string trim [read $channel]] \n]
     close $channel
-    if {[llength $lines] < 3} {
-        error "eye: $path holds no waveform"
+    if {[llength $lines] < 2} {
+        error "eye: $path holds no data"
     }
-
     set header [lindex $lines 0]
-    set index {}
+    set positions {}
     foreach name $columns {
         set position [lsearch -exact $header $name]
         if {$position < 0} {
             error "eye: column $name missing in $path"
         }
-        dict set index $name $position
+        lappend positions $position
     }
-
-    set waves [dict create]
+    set table [dict create]
     foreach name $columns {
-        dict set waves $name {}
+        dict set table $name {}
     }
     set width [llength $header]
     set number 1
@@ -41,13 +40,27 @@ proc eye::read_waves {path} {
         if {[llength $line] != $width} {
             error "eye: line $number of $path has [llength $line] fields, not $width"
         }
-        foreach name $columns {
-            set value [lindex $line [dict get $index $name]]
-            if {![string is double -strict $value]} {
+        foreach name $columns position $positions {
+            set value [lindex $line $position]
+            if {![is_number $value]} {
                 error "eye: line $number of $path: '$value' is not a number"
             }
-            dict lappend waves $name $value
+            dict lappend table $name $value
         }
+    }
+    return $table
+}
+
+# A plain decimal number; Tcl's own test would take nan and inf
+proc eye::is_number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
+proc eye::read_waves {path} {
+    variable columns
+    set waves [read_table $path $columns]
+    if {[llength [dict get $waves time]] < 2} {
+        error "eye: $path holds no waveform"
     }
     return $waves
 }

@@ -146,7 +146,7 @@ proc bench::fit_blocks {dir input_range} {
     foreach magnitude [dict get $fast fb_mag] {
         lappend loop_magnitudes [expr {$magnitude * $forward}]
     }
-    set crossover [crossing [dict get $fast frequency] $loop_magnitudes 1.0]
+    set crossover [model::crossing [dict get $fast frequency] $loop_magnitudes 1.0]
     set phase [model::interpolate [dict get $fast frequency] [dict get $fast fb_phase] $crossover]
     set lag [expr {-($phase - 180.0) * acos(-1) / 180.0 - atan($crossover / $fast_pole)}]
     if {$lag <= 0} {
@@ -175,21 +175,6 @@ proc bench::fit_blocks {dir input_range} {
     set midband [model::interpolate $frequencies [dict get $gain gain] 1e8]
     dict set fits sigma_int [expr {sqrt($output_power) / $midband}]
     return $fits
-}
-
-# First frequency where a falling magnitude crosses a level, log interpolation
-proc bench::crossing {frequencies magnitudes level} {
-    for {set i 1} {$i < [llength $frequencies]} {incr i} {
-        set previous [lindex $magnitudes [expr {$i - 1}]]
-        set current [lindex $magnitudes $i]
-        if {$previous >= $level && $current < $level} {
-            set f1 [lindex $frequencies [expr {$i - 1}]]
-            set f2 [lindex $frequencies $i]
-            set fraction [expr {log($previous / $level) / log($previous / $current)}]
-            return [expr {$f1 * pow($f2 / $f1, $fraction)}]
-        }
-    }
-    error "model bench: the loop gain never crosses $level"
 }
 
 # DETECTOR

@@ -5,43 +5,7 @@ source [file join [file dirname [info script]] .. meas eye.tcl]
 namespace eval model {}
 
 # TABLES
-# An ngspice wrdata file with wr_vecnames and wr_singlescale: a header of
-# names, then rows of numbers. Only the named columns are kept.
-proc model::read_table {path columns} {
-    if {![file readable $path]} {
-        error "model: cannot read $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {[llength $lines] < 3} {
-        error "model: $path holds no data"
-    }
-    set header [lindex $lines 0]
-    set table [dict create]
-    foreach name $columns {
-        if {[lsearch -exact $header $name] < 0} {
-            error "model: column $name missing in $path"
-        }
-        dict set table $name {}
-    }
-    set width [llength $header]
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {[llength $line] != $width} {
-            error "model: line $number of $path has [llength $line] fields, not $width"
-        }
-        foreach name $columns {
-            set value [lindex $line [lsearch -exact $header $name]]
-            if {![string is double -strict $value]} {
-                error "model: line $number of $path: '$value' is not a number"
-            }
-            dict lappend table $name $value
-        }
-    }
-    return $table
-}
+interp alias {} model::read_table {} eye::read_table
 
 # STIMULUS
 # PRBS7, x^7 + x^6 + 1, from all ones
@@ -75,25 +39,32 @@ proc model::pwl {bits t_first period} {
 }
 
 # SMALL-SIGNAL FITS
-# Frequency where a magnitude first falls 3 dB below its first point,
-# interpolated on a log scale
+# Frequency where a magnitude first falls 3 dB below its first point
 proc model::corner_frequency {frequencies magnitudes} {
     set reference [lindex $magnitudes 0]
     if {$reference <= 0} {
         error "model: no gain at the first frequency"
     }
-    set target [expr {$reference / sqrt(2.0)}]
+    if {[catch {crossing $frequencies $magnitudes [expr {$reference / sqrt(2.0)}]} frequency]} {
+        error "model: the response never falls 3 dB"
+    }
+    return $frequency
+}
+
+# First frequency where a falling magnitude crosses a level, interpolated on
+# a log scale
+proc model::crossing {frequencies magnitudes level} {
     for {set i 1} {$i < [llength $frequencies]} {incr i} {
         set previous [lindex $magnitudes [expr {$i - 1}]]
         set current [lindex $magnitudes $i]
-        if {$previous >= $target && $current < $target} {
+        if {$previous >= $level && $current < $level} {
             set f1 [lindex $frequencies [expr {$i - 1}]]
             set f2 [lindex $frequencies $i]
-            set fraction [expr {log($previous / $target) / log($previous / $current)}]
+            set fraction [expr {log($previous / $level) / log($previous / $current)}]
             return [expr {$f1 * pow($f2 / $f1, $fraction)}]
         }
     }
-    error "model: the response never falls 3 dB"
+    error "model: the response never crosses $level"
 }
 
 # Linear interpolation of a table at x, which must lie inside it
@@ -277,37 +248,54 @@ proc model::tanh_error {xs ys gain limit} {
 }
 
 # DETECTOR
-# Gain and time constant of a first-order response to a drive, least squares
-# over a list of time constants; drive and response on one uniform grid.
+# Gain and time constant of a first-order response to a drive, least squares:
+# the best of a list of time constants, then golden section between its
+# neighbours. Drive and response lie on one uniform grid.
 proc model::first_order_fit {step drive response taus} {
-    set best ""
-    foreach tau $taus {
-        set decay [expr {exp(-$step / $tau)}]
-        set state 0.0
-        set filtered {}
-        foreach value $drive {
-            set state [expr {$decay * $state + (1.0 - $decay) * $value}]
-            lappend filtered $state
-        }
-        set sxy 0.0
-        set sxx 0.0
-        foreach f $filtered r $response {
-            set sxy [expr {$sxy + $f * $r}]
-            set sxx [expr {$sxx + $f * $f}]
-        }
-        if {$sxx <= 0} {
-            error "model: the detector's drive is empty"
-        }
-        set gain [expr {$sxy / $sxx}]
-        set residual 0.0
-        foreach f $filtered r $response {
-            set residual [expr {$residual + ($r - $gain * $f) ** 2}]
-        }
-        if {$best eq "" || $residual < [lindex $best 2]} {
-            set best [list $gain $tau $residual]
+    set taus [lsort -real $taus]
+    set residuals [lmap tau $taus {lindex [first_order_error $step $drive $response $tau] 1}]
+    set best [lindex [lsort -real -indices $residuals] 0]
+    set low [lindex $taus [expr {max(0, $best - 1)}]]
+    set high [lindex $taus [expr {min([llength $taus] - 1, $best + 1)}]]
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set iteration 0} {$iteration < 30} {incr iteration} {
+        set a [expr {$high - $ratio * ($high - $low)}]
+        set b [expr {$low + $ratio * ($high - $low)}]
+        if {[lindex [first_order_error $step $drive $response $a] 1] <= \
+                [lindex [first_order_error $step $drive $response $b] 1]} {
+            set high $b
+        } else {
+            set low $a
         }
     }
-    return [lrange $best 0 1]
+    set tau [expr {0.5 * ($low + $high)}]
+    return [list [lindex [first_order_error $step $drive $response $tau] 0] $tau]
+}
+
+# Least-squares gain of the drive filtered with tau, and the residual
+proc model::first_order_error {step drive response tau} {
+    set decay [expr {exp(-$step / $tau)}]
+    set state 0.0
+    set filtered {}
+    foreach value $drive {
+        lappend filtered $state
+        set state [expr {$decay * $state + (1.0 - $decay) * $value}]
+    }
+    set sxy 0.0
+    set sxx 0.0
+    foreach f $filtered r $response {
+        set sxy [expr {$sxy + $f * $r}]
+        set sxx [expr {$sxx + $f * $f}]
+    }
+    if {$sxx <= 0} {
+        error "model: the detector's drive is empty"
+    }
+    set gain [expr {$sxy / $sxx}]
+    set residual 0.0
+    foreach f $filtered r $response {
+        set residual [expr {$residual + ($r - $gain * $f) ** 2}]
+    }
+    return [list $gain $residual]
 }
 
 # EYE

@@ -95,7 +95,7 @@ test crossing-level {unity crossing of a one-pole loop gain} -body {
         lappend frequencies $f
         lappend magnitudes [expr {100.0 / sqrt(1.0 + ($f / 1e3) ** 2)}]
     }
-    near [bench::crossing $frequencies $magnitudes 1.0] 99995 0.01
+    near [model::crossing $frequencies $magnitudes 1.0] 99995 0.01
 } -result 1
 
 # LIMITING
@@ -119,7 +119,7 @@ test tanh-flat {a flat curve has no limit} -body {
 } -returnCodes error -match glob -result {*flat*}
 
 # DETECTOR
-test first-order {gain and time constant of a step response} -body {
+test first-order {gain and time constant of a step response, between the listed ones} -body {
     set step 1e-12
     set drive {}; set response {}
     for {set i 0} {$i < 2000} {incr i} {
@@ -127,9 +127,9 @@ test first-order {gain and time constant of a step response} -body {
         lappend drive $on
         lappend response [expr {$on ? 0.05 * (1.0 - exp(-($i - 100) * $step / 30e-12)) : 0.0}]
     }
-    lassign [model::first_order_fit $step $drive $response {10e-12 15e-12 30e-12 60e-12}] gain tau
-    list [near $gain 0.05 0.01] $tau
-} -result {1 30e-12}
+    lassign [model::first_order_fit $step $drive $response {10e-12 15e-12 25e-12 40e-12 60e-12}] gain tau
+    list [near $gain 0.05 0.01] [near $tau 30e-12 0.01]
+} -result {1 1}
 
 # EYE
 test swing-smaller-pin {swing is the smaller pin, in either order} -body {

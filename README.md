@@ -56,19 +56,7 @@ The error budget (`make budget`, equation 3 of the reference paper with the LNA'
 
 ## Interface
 
-| Pin | Direction | Description |
-|---|---|---|
-| VDD, VSS | supply | 1.08 V to 1.32 V |
-| RFP, RFN | input | balun secondary, 50 GHz OOK; DC bias set inside the detector |
-| OUTP, OUTN | output | open drain, each into 50 ohm to VTERM (VDD of the corner) with a 60 fF pad; OUTP is high for a "1" |
-| EN | input | enable, asynchronous to CLK; low is power-down |
-| DL[2:0] | input | static detector load code; 000 is the most sensitive and is the code every bench uses |
-| IBIAS | input | 100 uA into the IP from a PMOS current source on VDD; pulled to VDD in power-down |
-| CLK | input | 250 MHz; stopped at the pin by EN |
-| HOLD[4:0] | input | fast-pole hold in clock cycles (0 acts as 1); the benches use 12 |
-| READY | output | high once the slow pole is in force; low whenever EN is low |
-
-Balanced OOK data must be present from BIAS_ON until READY, because the fast loop centres on the mean of the detected signal during the hold. READY does not indicate a carrier. A burst that starts after READY meets an offset of half the swing, which only the slow pole removes.
+The pins, their levels and the wake sequence are in `doc/datasheet.md` (Interface). Balanced OOK data must be present from BIAS_ON until READY, because the fast loop centres on the mean of the detected signal during the hold.
 
 ## Layout
 
@@ -100,18 +88,19 @@ The stages' inputs sit on the left edge and their outputs on the right edge at t
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 with its Icarus co-simulation (ivlng), Icarus Verilog, Tcl with tcllib, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 with its Icarus co-simulation (ivlng), OpenVAF, Icarus Verilog, Tcl with tcllib, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`. The datasheet's plots need gnuplot (Debian's gnuplot-nox), which CI does not use. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off; `SIGNOFF OPEN` means that every failing item is on the pending list in `signoff/pending`.
 
 ```
 make layout   # the five drawn cells into build/gds
 make chain    # the whole receiver at tt: 5 Gb/s PRBS7 at -18 dBm, prints its figures
 make test     # Tcl tests of the measurements and the budget, sequencer testbench, d_cosim check
 make flow     # the sequencer through OpenROAD into build/flow, and its gate-level SPICE
+make model    # the Verilog-A model into build/model/wairx.osdi
 ```
 
 CI runs `.ci/run`: it installs Tcl, make and patch, builds the sequencer and the layout, runs `make test`, then `signoff run` on each configuration in `signoff/`, the five drawn cells' configurations beside the chain's, and prints each chain run's CPU time, the pending list, its own wall time and the CPU time of everything it ran, which must stay at or below 200 CPU-minutes. In the sign-off run behind the table a chain run cost 22.6 to 23.9 CPU-minutes (22.95 at tt, 24.9 at 10 Gb/s) with the six side by side on eight cores, and `signoff run signoff/wairx.toml` took 1567 s. The cost is device evaluation at the carrier's time step, and the extracted stages are simulated finger by finger; `doc/failures.md` (the drawn core, and chain bench) gives what was cut.
 
-`make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner, `make design` runs the block design benches at the five corners (figures in `doc/design_benches.md`), `make mismatch` runs the offset bench with 60 samples at ff_hot (the weakest loop gain) and ss_cold and with 300 samples at tt, `make extract` writes the drawn cells' extracted netlists into `build/extracted/`, `make plots` redraws the layout plots, `make crossings` runs each block's shortest bench at the crossed corners of `design/crossings.toml`, `make budget` prints the error budget, and `make signoff` runs the whole sign-off as CI does. `make design`, `make mismatch` and `make crossings` are not part of CI.
+`make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner, `make design` runs the block design benches at the five corners (figures in `doc/design_benches.md`), `make mismatch` runs the offset bench with 60 samples at ff_hot (the weakest loop gain) and ss_cold and with 300 samples at tt, `make extract` writes the drawn cells' extracted netlists into `build/extracted/`, `make plots` redraws the layout plots, `make crossings` runs each block's shortest bench at the crossed corners of `design/crossings.toml`, `make budget` prints the error budget from the inputs that the model bench wrote at tt in the last sign-off run, `make datasheet-plots` redraws the datasheet's plots from it, and `make signoff` runs the whole sign-off as CI does. `make design`, `make mismatch` and `make crossings` are not part of CI.
 
 ## Layout of the repository
 
@@ -123,7 +112,8 @@ CI runs `.ci/run`: it installs Tcl, make and patch, builds the sequencer and the
 | `flow/` | the sequencer's configuration of the stock OpenROAD flow, its constraints, the script that reads its figures, and the generator of its gate-level SPICE for the power-down bench |
 | `bench/` | the ngspice decks that signoff runs |
 | `design/` | block design benches, not locked rows |
+| `model/` | the Verilog-A model, its bench (Tcl) and the bench's decks |
 | `meas/`, `budget/` | the chain's eye measurement and the error budget (Tcl) |
 | `tests/` | tests of both, the sequencer testbench, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the chain's configuration, one configuration of kind analog for each drawn cell (their corners in `signoff/analog/`), the locked limits and the pending list |
-| `doc/` | review table, failure notes, design bench figures, layout plots |
+| `doc/` | datasheet and its plot script, review table, failure notes, design bench figures, layout plots |

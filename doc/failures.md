@@ -16,6 +16,27 @@ Figures in this section come from `signoff sim` of the bench named on the extrac
 - **gain4's gain-bandwidth on its drawn cell is 93.7% of the schematic's at ss_hot**, against the 95% that its configuration's row guards. Recorded as gain4_gbw, attempts 1 to 3 below.
 - **The pair strips are contacted over 30% of a 10 um finger** to keep drain and source metal short (`layout/wairx_gain.tcl`), and the extraction holds no resistance, so the silicided diffusion's drop to the contacts is not simulated. A hand estimate at 7 ohm per square puts it near 10 mV at the far end of a gain4 finger, a few percent of gm. At 50% coverage gain4's row read 92.9% instead of 93.7% and the bandwidth row about 1% lower. Open: the loss is not in any simulated figure.
 
+## The model
+
+Figures in this section come from `signoff sim signoff/wairx.toml model --corner CORNER` (`model/bench.tcl` on the extracted core), or from the bench's own decks rerun by hand in a scratch folder at tt where an entry says so.
+
+- **The model's swing was half the transistors' in a short run started from rest.** The first short transistor run began from the operating point with no carrier, so the loop was centred on the "0" level; in 12 ns of fast mode it moved only part of the way (fast crossover 15 MHz), the "1" bits limited and the "0" bits did not, and the transistors gave 241 mV per pin against the chain's 446 at tt. Fix: the operating point is found with the carrier's PRBS mean already at the amplifier's input, through a source in series with DREF that falls to zero as the carrier rises, and the model takes the same source at its noise input. The transistors then give 447.9 mV at tt.
+- **One real pole a stage made the model's eye too closed.** Five real poles scaled to the chain's 3.65 GHz fall by 1.4 dB at 2.5 GHz where the transistors' response is flat, and the model's swing came out 1.6 dB low at tt (scratch, tt). Fitting each stage's own response did no better (2.1 GHz for the cascade), because the cross-coupled capacitors give each stage peaking and a feed-forward floor. Fix: the four stages share one second-order section with a zero, fitted to the chain's response from the pair's input to the pins behind the buffer's own pole; the fitted cascade's bandwidth is 3.57 GHz against 3.65 at tt. The zero acts on the stage's input ahead of its limiter, as the capacitors do. At tt (scratch) the section alone gave -1.30 dB, tanh limits fitted over the range that the detector's step drives each stage through rather than the whole DC sweep -1.01 dB, and the zero -0.87 dB.
+- **The short run's operating point failed at ss_cold** ("timestep too small" through gmin and source stepping), in fast mode with the centring source. Fix: `.option rshunt=1e12` in the netlist, ahead of the operating point, as the chain bench has it.
+- **The noise was sized first on an open loop.** With the offset loop broken for the difference, the flicker and loop-path noise below a few MHz counted in full (134 nV/rtHz at 10 MHz at the pair's input). Fix: `model/noise.sp` runs `.noise` on the chain with the loop closed in slow mode, as in operation; the loop then takes out what lies below its crossover. The closed chain still gives 1.64 mV rms at the detector output at tt, three quarters of it between 1.6 and 160 MHz, above the slow loop's 3.6 MHz crossover.
+
+### model_agreement, attempt 1
+
+The bench as committed first, with the model's detector referred to the delivered power. swing_error_db: tt -0.87, ss_hot -0.97, ff_cold -0.88, ff_hot -1.22 dB; ss_cold not measured, its short run's operating point failed (above). Missed at ff_hot. Cause: the detector deck's steady carrier delivered -17.76 dBm and the short run's "1" bits -18.04 dBm for the same generator amplitude (the 0.2 to 0.3 dB difference between a steady carrier and the pattern's bits that the chain bench met before), so the model, driven at the short run's delivered power, took a step about 6% smaller than the transistors' detector gave.
+
+### model_agreement, attempt 2
+
+The model's input is the generator's available voltage, half its EMF, and both runs take the generator amplitude of their own small-signal calibration (0.14101 and 0.14102 V at tt), so that the model and the transistors see one level for one amplitude; a2 for the budget still refers the step to the delivered power. swing_error_db: tt -0.54, ss_cold -0.25, ss_hot -0.49, ff_cold -0.71, ff_hot -0.79 dB. Met at every corner. The model stays low at every corner because its isolated bits are smaller than the transistors' (at tt +150 against +227 mV for a "1" after four zeros), the large-signal edge speed of the stages that the magnitude fit does not hold.
+
+### snr, attempt 1
+
+The first figure was the decision-point Q of the noisy model's samples, 20 log10 of (mean1 - mean0) / (sigma1 + sigma0), with the intersymbol interference counted as noise. snr_db: tt 11.09, ss_hot 7.78, ff_cold 13.32, ff_hot 8.80 dB, ss_cold not measured. Missed at every corner: the transistors' own short run gives a Q of 13.05 dB at tt with no noise at all, so the figure measured the eye's spread of levels rather than its noise. The reference paper's output SNR (Section II, equation 2) is the signal's power over the noise's. The bench now prints that ratio at the decisions, the noise-free model's samples about their mean over the mean square of what the seeded noise adds to them, which for OOK in Gaussian noise is Q squared, so 17 dB is a Q of 7: 22.7 to 27.0 dB. The Q with interference is still printed (eye_q_db, 7.9 to 13.9 dB), and the chain's eye and error rows judge the interference on the transistors.
+
 ## Redesign of the gain product
 
 Figures in this section come from the design benches named, run with `signoff sim` on the schematic at the corner named.
