@@ -156,7 +156,9 @@ proc bench::fit_blocks {dir input_range} {
     dict set fits crossover_fast $crossover
 
     # noise: the closed chain's output noise over its gain from the pair's
-    # input, as a white density at the detector output
+    # input, as a white density at the detector output. It is an estimate from
+    # .noise at the operating point with no carrier, so the detector's noise
+    # in a "1" and any noise that the carrier mixes down are not in it.
     set noise [model::read_table [file join $dir noise.dat] {frequency onoise_spectrum}]
     set gain [model::read_table [file join $dir gain.dat] {frequency gain}]
     # ngspice spaces the two sweeps' points slightly differently, so the

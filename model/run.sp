@@ -11,8 +11,9 @@ BRF rf 0 v=@AMPLITUDE@*v(key)*v(data)*sin(2*pi*50e9*time)
 VFAST fast 0 pwl(0 @VDD@ @TFAST@ @VDD@ {@TFAST@+30p} 0)
 
 * NOISE AT THE DETECTOR OUTPUT
-* White to beyond 100 GHz: a held Gaussian of variance N / (2 TS) has the
-* one-sided density N below 1 / TS.
+* An estimate from .noise of the closed chain, because ngspice's devices are
+* silent in transient. White to beyond 100 GHz: a held Gaussian of variance
+* N / (2 TS) has the one-sided density N below 1 / TS.
 VNOISE noise shift dc 0 trrandom(2 @TS@ 0 @SIGMA@ 0)
 
 * CENTRING AHEAD OF THE CARRIER, AS IN THE TRANSISTOR RUN

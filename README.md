@@ -17,7 +17,7 @@ The detector and the four gain stages are drawn in Magic from the kit's device g
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wairx.toml` on the netlists, layout scripts and benches committed with this table, the run that CI makes, and the drawn cells' rows from `signoff run signoff/CELL.toml`. The detector and the four gain stages are simulated from their extracted layout ("extracted" below, capacitance only); the buffer, the offset loop and the bias are schematic. The model has not been built, so no figure comes from it. The worst corner is named where a row is measured at every corner.
+Every figure below comes from `signoff run signoff/wairx.toml` on the netlists, layout scripts, model and benches committed with this table, in the CI run of commit 09205fc (`.ci/run` on a fresh clone), and the drawn cells' rows from `signoff run signoff/CELL.toml` in the same run. The detector and the four gain stages are simulated from their extracted layout ("extracted" below, capacitance only); the buffer, the offset loop and the bias are schematic. signoff's own table calls these rows "schematic", because the netlist holds schematic blocks. The model's rows come from the Verilog-A model with its parameters fitted at the same corner, and the flow's rows from the routed gate-level sequencer. The worst corner is named where a row is measured at every corner; `doc/datasheet.md` gives every corner, the schematic view too.
 
 | Row | Limit | tt | Worst (corner) | Bench | View | Status |
 |---|---|---|---|---|---|---|
@@ -33,12 +33,14 @@ Every figure below comes from `signoff run signoff/wairx.toml` on the netlists, 
 | Offset loop phase margin, slow pole | at least 60 deg | 82.8 deg | 77.4 deg (ff_cold) | loop | extracted | met |
 | Offset loop slow pole | at most 450 kHz | 21.4 kHz | 26.5 kHz (ff_cold) | loop | extracted | met |
 | Bias start-up after a supply ramp | at most 100 ns | 21.3 ns | 21.3 ns (tt) | startup | extracted | met |
-| Power-down current, ff_hot | at most 5 uA | | 1.32 uA (ff_hot) | powerdown | extracted | met |
+| Power-down current, ff_hot | at most 5 uA | | 1.79 uA (ff_hot), with the gate-level sequencer | powerdown | extracted | met |
 | Open eye at 10 Gb/s (stretch) | at least 0 mV | -360.0 mV | | chain | extracted | missed, gates nothing |
 | Sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | | seq | RTL | met |
-| Output SNR (model) | at least 17 dB | | | model | model | not built |
-| Model swing against transistors | within +-1 dB | | | model | model | not built |
-| Sequencer slack and routing | 0 or more | | | flow | flow | not built |
+| Output SNR, -18 dBm, noise from .noise | at least 17 dB | 25.0 dB | 22.8 dB (ss_hot) | model | model | met |
+| Model swing against the transistors | within +-1 dB | -0.60 dB | -0.77 dB (ff_hot) | model | model and extracted | met |
+| Sequencer setup slack, slow and fast, 5% derate | at least 0 ns | | 0.311 ns | flow | routed netlist | met |
+| Sequencer hold slack, slow and fast, 5% derate | at least 0 ns | | 0.054 ns | flow | routed netlist | met |
+| Sequencer routing and timing violations | 0 | | 0 | flow | routed netlist | met |
 
 Each drawn cell passes the kit's DRC with no error and matches its schematic in LVS, and holds one row of its own, a regression guard at 95% of its schematic figure at its weakest corner:
 
@@ -52,7 +54,7 @@ Each drawn cell passes the kit's DRC with no error and matches its schematic in 
 
 The pending rows, with their reasons, are in `signoff/pending`, which CI prints. The chain receives the pattern without error after EN + 100 ns at every corner. The swing is met at tt and the cold corners and short at the hot ones, where every stage's tail current, fixed by IBIAS, gives A of 10.0 and 11.8 against 16.8 to 22.5 elsewhere. The wake is met at four corners and misses by 0.4 ns at ss_hot, where the detector's slower step leaves the 32-bit windows 8 to 10% off centre to the end of the run. Drawing the stages first cost a fifth of the bandwidth; the stages now carry about 1.3 times the current into lower loads, which holds the bandwidth row at every corner and costs 4 mW. gain4's own row misses by 1.5% at ss_hot, the cost of its output wiring against the buffer's load. Each missed row has three recorded attempts in `doc/failures.md`. The 10 Gb/s stretch eye is closed. The block design figures, the comparison of each drawn cell with its schematic, the mismatch runs and the crossings are in `doc/design_benches.md`, and the review findings in `doc/design_review.rst`.
 
-The error budget (`make budget`, equation 3 of the reference paper with the LNA's 25 dB and the paper's sigma_int of 500 nV^2 and a2 of 1, as no .noise of this chain exists yet) gives an equivalent noise figure of 33.1 dB and a margin of -8.3 dB at -43 dBm into the LNA, that is -18 dBm at the balun. With the paper's a2 the detector's noise dominates. The chain's own a2 and sigma_int replace them once the chain's .noise runs.
+The error budget (`make budget`, equation 3 of the reference paper, Section II) takes this chain's sigma_int and a2 from the model bench at tt: 1.64 mV rms at the detector output from `.noise` of the closed chain, and a2 of 89.1 per volt from the detector's step over the delivered mean-square input. With the paper's LNA ahead (25 dB of gain, a noise figure of 10 dB, -43 dBm into it for -18 dBm at the balun) the equivalent noise figure is 16.18 dB and the input margin 0.78 dB (0.72 to 0.82 dB over the five corners). The detector and the amplifier then add about 0.2 dB to the LNA's share, so the margin is set by the LNA's noise figure. About 58% of the output noise power at tt lies between 1.6 and 160 MHz, just above the slow loop's 3.6 MHz crossover, where the loop no longer suppresses it; at the decisions it is a slow wander, and the model carries it as white noise of the same power.
 
 ## Interface
 
@@ -98,7 +100,7 @@ make flow     # the sequencer through OpenROAD into build/flow, and its gate-lev
 make model    # the Verilog-A model into build/model/wairx.osdi
 ```
 
-CI runs `.ci/run`: it installs Tcl, make and patch, builds the sequencer and the layout, runs `make test`, then `signoff run` on each configuration in `signoff/`, the five drawn cells' configurations beside the chain's, and prints each chain run's CPU time, the pending list, its own wall time and the CPU time of everything it ran, which must stay at or below 200 CPU-minutes. In the sign-off run behind the table a chain run cost 22.6 to 23.9 CPU-minutes (22.95 at tt, 24.9 at 10 Gb/s) with the six side by side on eight cores, and `signoff run signoff/wairx.toml` took 1567 s. The cost is device evaluation at the carrier's time step, and the extracted stages are simulated finger by finger; `doc/failures.md` (the drawn core, and chain bench) gives what was cut.
+CI runs `.ci/run`: it installs Tcl, make and patch, builds the sequencer, the model, the layout and the sequencer's flow, runs `make test`, then `signoff run` on each configuration in `signoff/`, the five drawn cells' configurations beside the chain's, and prints each chain run's CPU time, the pending list, its own wall time and the CPU time of everything it ran, which must stay at or below 200 CPU-minutes. In the CI run behind the table (commit 09205fc, a fresh clone with an empty HOME, eight cores) `.ci/run` took 1762 s of wall time and 160.7 CPU-minutes in all, and a chain run cost 19.4 to 21.6 CPU-minutes (20.0 at tt, 21.6 at 10 Gb/s) with the six side by side. The model bench costs 2.5 to 3.3 CPU-minutes a corner, most of it the short transistor run's 12.5 ns of carrier. The cost is device evaluation at the carrier's time step, and the extracted stages are simulated finger by finger; `doc/failures.md` (the drawn core, and chain bench) gives what was cut.
 
 `make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner, `make design` runs the block design benches at the five corners (figures in `doc/design_benches.md`), `make mismatch` runs the offset bench with 60 samples at ff_hot (the weakest loop gain) and ss_cold and with 300 samples at tt, `make extract` writes the drawn cells' extracted netlists into `build/extracted/`, `make plots` redraws the layout plots, `make crossings` runs each block's shortest bench at the crossed corners of `design/crossings.toml`, `make budget` prints the error budget from the inputs that the model bench wrote at tt in the last sign-off run, `make datasheet-plots` redraws the datasheet's plots from it, and `make signoff` runs the whole sign-off as CI does. `make design`, `make mismatch` and `make crossings` are not part of CI.
 

@@ -31,11 +31,11 @@ The bench as committed first, with the model's detector referred to the delivere
 
 ### model_agreement, attempt 2
 
-The model's input is the generator's available voltage, half its EMF, and both runs take the generator amplitude of their own small-signal calibration (0.14101 and 0.14102 V at tt), so that the model and the transistors see one level for one amplitude; a2 for the budget still refers the step to the delivered power. swing_error_db: tt -0.54, ss_cold -0.25, ss_hot -0.49, ff_cold -0.71, ff_hot -0.79 dB. Met at every corner. The model stays low at every corner because its isolated bits are smaller than the transistors' (at tt +150 against +227 mV for a "1" after four zeros), the large-signal edge speed of the stages that the magnitude fit does not hold.
+The model's input is the generator's available voltage, half its EMF, and both runs take the generator amplitude of their own small-signal calibration (0.14101 and 0.14102 V at tt), so that the model and the transistors see one level for one amplitude; a2 for the budget still refers the step to the delivered power. swing_error_db: tt -0.54, ss_cold -0.25, ss_hot -0.49, ff_cold -0.71, ff_hot -0.79 dB (`signoff sim` at each corner). Met at every corner. With the detector's pole then refined between the grid points of its fit, the CI run of commit 09205fc gives -0.60, -0.27, -0.42, -0.72 and -0.77 dB. The model stays low at every corner because its isolated bits are smaller than the transistors' (at tt +150 against +227 mV for a "1" after four zeros), the large-signal edge speed of the stages that the magnitude fit does not hold.
 
 ### snr, attempt 1
 
-The first figure was the decision-point Q of the noisy model's samples, 20 log10 of (mean1 - mean0) / (sigma1 + sigma0), with the intersymbol interference counted as noise. snr_db: tt 11.09, ss_hot 7.78, ff_cold 13.32, ff_hot 8.80 dB, ss_cold not measured. Missed at every corner: the transistors' own short run gives a Q of 13.05 dB at tt with no noise at all, so the figure measured the eye's spread of levels rather than its noise. The reference paper's output SNR (Section II, equation 2) is the signal's power over the noise's. The bench now prints that ratio at the decisions, the noise-free model's samples about their mean over the mean square of what the seeded noise adds to them, which for OOK in Gaussian noise is Q squared, so 17 dB is a Q of 7: 22.7 to 27.0 dB. The Q with interference is still printed (eye_q_db, 7.9 to 13.9 dB), and the chain's eye and error rows judge the interference on the transistors.
+The first figure was the decision-point Q of the noisy model's samples, 20 log10 of (mean1 - mean0) / (sigma1 + sigma0), with the intersymbol interference counted as noise. snr_db: tt 11.09, ss_hot 7.78, ff_cold 13.32, ff_hot 8.80 dB, ss_cold not measured. Missed at every corner: the transistors' own short run gives a Q of 13.05 dB at tt with no noise at all, so the figure measured the eye's spread of levels rather than its noise. The reference paper's output SNR (Section II, equation 2) is the signal's power over the noise's. The bench now prints that ratio at the decisions, the noise-free model's samples about their mean over the mean square of what the seeded noise adds to them, which for OOK in Gaussian noise is Q squared, so 17 dB is a Q of 7: 22.7 to 27.0 dB (22.8 to 26.9 dB in the CI run of commit 09205fc). The Q with interference is still printed (eye_q_db, 8.0 to 13.8 dB in that run), and the chain's eye and error rows judge the interference on the transistors.
 
 ## Redesign of the gain product
 
