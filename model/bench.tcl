@@ -71,6 +71,19 @@ proc bench::ngspice {deck log} {
     return $text
 }
 
+# Writes DIR/NAME.sp from a template, runs it in DIR and returns its log
+proc bench::simulate {dir name template substitutions} {
+    write_deck $template $substitutions [file join $dir $name.sp]
+    set previous [pwd]
+    cd $dir
+    set failed [catch {ngspice $name.sp $name.log} result]
+    cd $previous
+    if {$failed} {
+        error $result
+    }
+    return $result
+}
+
 proc bench::printed {text name} {
     if {![regexp "(?n)^$name = (\\S+)" $text -> value] || ![string is double -strict $value]} {
         error "model bench: no $name in the log"
@@ -280,13 +293,11 @@ proc bench::run_model {dir name parameters bits amplitude shift fast_fall t_end 
     variable t_key
     variable t_first
     variable bitrate
-    variable r_reference
     variable model_step
     variable noise_hold
     variable seed
     variable here
-    set deck [file join $dir $name.sp]
-    write_deck [file join $here run.sp] [list \
+    simulate $dir $name [file join $here run.sp] [list \
         @OSDI@ [file join [pwd] build model wairx.osdi] \
         @DATA@ [model::pwl $bits $t_first [expr {1.0 / $bitrate}]] \
         @TKEY@ $t_key \
@@ -300,14 +311,7 @@ proc bench::run_model {dir name parameters bits amplitude shift fast_fall t_end 
         @SEED@ $seed \
         @STEP@ $model_step \
         @TEND@ [format %.6e $t_end] \
-        @OUT@ $name.dat] $deck
-    set previous [pwd]
-    cd $dir
-    set failed [catch {ngspice $deck $name.log} message]
-    cd $previous
-    if {$failed} {
-        error $message
-    }
+        @OUT@ $name.dat]
     return [file join $dir $name.dat]
 }
 
@@ -339,20 +343,14 @@ proc bench::main {} {
 
     # block fits
     foreach deck {blocks noise} {
-        write_deck [file join $root model $deck.sp] $common [file join $dir $deck.sp]
-        cd $dir
-        ngspice $deck.sp $deck.log
-        cd $root
+        simulate $dir $deck [file join $root model $deck.sp] $common
     }
 
     # detector
     set detector_end [expr {[llength $detector_bits] * $period}]
-    write_deck [file join $root model detector.sp] [concat $common [list \
+    set detector_log [simulate $dir detector [file join $root model detector.sp] [concat $common [list \
         @DATA@ [model::pwl $detector_bits 0 $period] @POWER@ $power \
-        @TEND@ [format %.6e $detector_end]]] [file join $dir detector.sp]
-    cd $dir
-    set detector_log [ngspice detector.sp detector.log]
-    cd $root
+        @TEND@ [format %.6e $detector_end]]]]
     set detector [fit_detector [model::read_table [file join $dir detector.dat] {time det data pin}] \
         [printed $detector_log amp_set]]
 
@@ -364,12 +362,9 @@ proc bench::main {} {
     set bits [model::prbs7 $short_bits]
     set shift [expr {[dict get $detector step] * [model::mean $bits]}]
     set t_end [expr {$t_first + $short_bits * $period + $latency_max}]
-    write_deck [file join $root model short.sp] [concat $common [list \
+    set short_log [simulate $dir short [file join $root model short.sp] [concat $common [list \
         @TFAST@ $short_fast @DATA@ [model::pwl $bits $t_first $period] @TKEY@ $t_key \
-        @SHIFT@ [format %.6g $shift] @POWER@ $power @TEND@ [format %.6e $t_end]]] [file join $dir short.sp]
-    cd $dir
-    set short_log [ngspice short.sp short.log]
-    cd $root
+        @SHIFT@ [format %.6g $shift] @POWER@ $power @TEND@ [format %.6e $t_end]]]]
     set waves [model::read_table [file join $dir short.dat] {time outp outn data pin}]
     set short_power [delivered_power $waves $bits $t_first $period]
     lassign [swing [file join $dir short.dat] $bits $short_from] swing_transistor
@@ -403,7 +398,7 @@ proc bench::main {} {
         [model::decisions $grid [dict get $quiet_waves outp] [dict get $quiet_waves outn] {*}$arguments] \
         [model::decisions $grid [dict get $noisy_waves outp] [dict get $noisy_waves outn] {*}$arguments]]
     set q [model::q_db [model::levels $grid [dict get $noisy_waves outp] [dict get $noisy_waves outn] {*}$arguments]]
-    set snr_wave [output_snr $noisy $quiet $t_first [expr {$t_first + $from_bit * $period}]]
+    set snr_wave [output_snr $quiet_waves $noisy_waves [expr {$t_first + $from_bit * $period}]]
 
     # error budget with this corner's noise and square law
     set inputs [budget::read_inputs [file join $root budget paper.txt]]
@@ -456,32 +451,19 @@ proc bench::main {} {
     }
 }
 
-# Output SNR as the noise-free output's power about its mean over the power
-# of the difference that the noise makes, over the same window
-proc bench::output_snr {noisy quiet t_first t_from} {
-    set with [model::read_table $noisy {time outp outn}]
-    set without [model::read_table $quiet {time outp outn}]
-    set signal {}
-    set noise {}
-    foreach t [dict get $with time] p [dict get $with outp] n [dict get $with outn] \
-            p0 [dict get $without outp] n0 [dict get $without outn] {
-        if {$t < $t_from} {
-            continue
+# Output SNR over the whole waveform from t_from, the same ratio as at the
+# decisions
+proc bench::output_snr {quiet_waves noisy_waves t_from} {
+    set quiet {}
+    set noisy {}
+    foreach t [dict get $quiet_waves time] p0 [dict get $quiet_waves outp] n0 [dict get $quiet_waves outn] \
+            p [dict get $noisy_waves outp] n [dict get $noisy_waves outn] {
+        if {$t >= $t_from} {
+            lappend quiet [expr {$p0 - $n0}]
+            lappend noisy [expr {$p - $n}]
         }
-        lappend signal [expr {$p0 - $n0}]
-        lappend noise [expr {($p - $n) - ($p0 - $n0)}]
     }
-    set mean [model::mean $signal]
-    set signal_power 0.0
-    set noise_power 0.0
-    foreach s $signal e $noise {
-        set signal_power [expr {$signal_power + ($s - $mean) ** 2}]
-        set noise_power [expr {$noise_power + $e * $e}]
-    }
-    if {$noise_power <= 0} {
-        error "model bench: the noise made no difference"
-    }
-    return [expr {10.0 * log10($signal_power / $noise_power)}]
+    return [model::snr_db $quiet $noisy]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -140,6 +140,22 @@ proc model::sections_log {f f0 q fz count} {
     return [expr {0.5 * $count * (log(1.0 + ($f / $fz) ** 2) - log((1.0 - $x * $x) ** 2 + ($x / $q) ** 2))}]
 }
 
+# Golden-section minimum of a command's value over one argument between low
+# and high, the middle of the last interval
+proc model::golden {command low high iterations} {
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set iteration 0} {$iteration < $iterations} {incr iteration} {
+        set a [expr {$high - $ratio * ($high - $low)}]
+        set b [expr {$low + $ratio * ($high - $low)}]
+        if {[{*}$command $a] <= [{*}$command $b]} {
+            set high $b
+        } else {
+            set low $a
+        }
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
 # Nelder-Mead minimum of a command's value over a point, from a simplex of
 # the given size around the start
 proc model::simplex {command start size iterations} {
@@ -214,8 +230,8 @@ proc model::slope_at_zero {xs ys} {
     error "model: the transfer curve does not cross zero"
 }
 
-# Limit L of y = L tanh(gain x / L), least squares over the curve, by golden
-# section between the largest output and a hundred times it
+# Limit L of y = L tanh(gain x / L), least squares over the curve, between
+# the largest output and a hundred times it
 proc model::tanh_limit {xs ys gain} {
     set largest 0.0
     foreach y $ys {
@@ -224,19 +240,8 @@ proc model::tanh_limit {xs ys gain} {
     if {$largest <= 0} {
         error "model: the transfer curve is flat"
     }
-    set low [expr {0.999 * $largest}]
-    set high [expr {100.0 * $largest}]
-    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
-    for {set step 0} {$step < 80} {incr step} {
-        set a [expr {$high - $ratio * ($high - $low)}]
-        set b [expr {$low + $ratio * ($high - $low)}]
-        if {[tanh_error $xs $ys $gain $a] <= [tanh_error $xs $ys $gain $b]} {
-            set high $b
-        } else {
-            set low $a
-        }
-    }
-    return [expr {0.5 * ($low + $high)}]
+    return [golden [list model::tanh_error $xs $ys $gain] \
+        [expr {0.999 * $largest}] [expr {100.0 * $largest}] 80]
 }
 
 proc model::tanh_error {xs ys gain limit} {
@@ -253,23 +258,16 @@ proc model::tanh_error {xs ys gain limit} {
 # neighbours. Drive and response lie on one uniform grid.
 proc model::first_order_fit {step drive response taus} {
     set taus [lsort -real $taus]
-    set residuals [lmap tau $taus {lindex [first_order_error $step $drive $response $tau] 1}]
+    set residuals [lmap tau $taus {first_order_residual $step $drive $response $tau}]
     set best [lindex [lsort -real -indices $residuals] 0]
     set low [lindex $taus [expr {max(0, $best - 1)}]]
     set high [lindex $taus [expr {min([llength $taus] - 1, $best + 1)}]]
-    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
-    for {set iteration 0} {$iteration < 30} {incr iteration} {
-        set a [expr {$high - $ratio * ($high - $low)}]
-        set b [expr {$low + $ratio * ($high - $low)}]
-        if {[lindex [first_order_error $step $drive $response $a] 1] <= \
-                [lindex [first_order_error $step $drive $response $b] 1]} {
-            set high $b
-        } else {
-            set low $a
-        }
-    }
-    set tau [expr {0.5 * ($low + $high)}]
+    set tau [golden [list model::first_order_residual $step $drive $response] $low $high 30]
     return [list [lindex [first_order_error $step $drive $response $tau] 0] $tau]
+}
+
+proc model::first_order_residual {step drive response tau} {
+    return [lindex [first_order_error $step $drive $response $tau] 1]
 }
 
 # Least-squares gain of the drive filtered with tau, and the residual

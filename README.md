@@ -54,7 +54,7 @@ Each drawn cell passes the kit's DRC with no error and matches its schematic in 
 
 The pending rows, with their reasons, are in `signoff/pending`, which CI prints. The chain receives the pattern without error after EN + 100 ns at every corner. The swing is met at tt and the cold corners and short at the hot ones, where every stage's tail current, fixed by IBIAS, gives A of 10.0 and 11.8 against 16.8 to 22.5 elsewhere. The wake is met at four corners and misses by 0.4 ns at ss_hot, where the detector's slower step leaves the 32-bit windows 8 to 10% off centre to the end of the run. Drawing the stages first cost a fifth of the bandwidth; the stages now carry about 1.3 times the current into lower loads, which holds the bandwidth row at every corner and costs 4 mW. gain4's own row misses by 1.5% at ss_hot, the cost of its output wiring against the buffer's load. Each missed row has three recorded attempts in `doc/failures.md`. The 10 Gb/s stretch eye is closed. The block design figures, the comparison of each drawn cell with its schematic, the mismatch runs and the crossings are in `doc/design_benches.md`, and the review findings in `doc/design_review.rst`.
 
-The error budget (`make budget`, equation 3 of the reference paper, Section II) takes this chain's sigma_int and a2 from the model bench at tt: 1.64 mV rms at the detector output from `.noise` of the closed chain, and a2 of 89.1 per volt from the detector's step over the delivered mean-square input. With the paper's LNA ahead (25 dB of gain, a noise figure of 10 dB, -43 dBm into it for -18 dBm at the balun) the equivalent noise figure is 16.18 dB and the input margin 0.78 dB (0.72 to 0.82 dB over the five corners). The detector and the amplifier then add about 0.2 dB to the LNA's share, so the margin is set by the LNA's noise figure. About 58% of the output noise power at tt lies between 1.6 and 160 MHz, just above the slow loop's 3.6 MHz crossover, where the loop no longer suppresses it; at the decisions it is a slow wander, and the model carries it as white noise of the same power.
+The error budget (`make budget`, equation 3 of the reference paper, Section II) takes this chain's sigma_int and a2 from the model bench at tt: 1.64 mV rms at the detector output from `.noise` of the closed chain, and a2 of 89.1 per volt from the detector's step over the delivered mean-square input. With the paper's LNA ahead (25 dB of gain, a noise figure of 10 dB, -43 dBm into it for -18 dBm at the balun) the equivalent noise figure is 16.18 dB and the input margin 0.78 dB (0.72 to 0.82 dB over the five corners). The detector and the amplifier then add about 0.2 dB to the LNA's share, so the margin is set by the LNA's noise figure. About 58% of the output noise power at tt lies between 1.6 and 160 MHz, just above the slow loop's 3.6 MHz crossover, where the loop no longer suppresses it (`model/noise.sp` at tt in a scratch folder, on the netlists of commit f96a714, its spectrum integrated by hand); at the decisions it is a slow wander, and the model carries it as white noise of the same power.
 
 ## Interface
 
@@ -100,7 +100,7 @@ make flow     # the sequencer through OpenROAD into build/flow, and its gate-lev
 make model    # the Verilog-A model into build/model/wairx.osdi
 ```
 
-CI runs `.ci/run`: it installs Tcl, make and patch, builds the sequencer, the model, the layout and the sequencer's flow, runs `make test`, then `signoff run` on each configuration in `signoff/`, the five drawn cells' configurations beside the chain's, and prints each chain run's CPU time, the pending list, its own wall time and the CPU time of everything it ran, which must stay at or below 200 CPU-minutes. In the CI run behind the table (commit 09205fc, a fresh clone with an empty HOME, eight cores) `.ci/run` took 1762 s of wall time and 160.7 CPU-minutes in all, and a chain run cost 19.4 to 21.6 CPU-minutes (20.0 at tt, 21.6 at 10 Gb/s) with the six side by side. The model bench costs 2.5 to 3.3 CPU-minutes a corner, most of it the short transistor run's 12.5 ns of carrier. The cost is device evaluation at the carrier's time step, and the extracted stages are simulated finger by finger; `doc/failures.md` (the drawn core, and chain bench) gives what was cut.
+CI runs `.ci/run`: it installs Tcl, make and patch, builds the sequencer, the model, the layout and the sequencer's flow, runs `make test`, then `signoff run` on each configuration in `signoff/`, the five drawn cells' configurations beside the chain's, and prints each chain run's CPU time, the pending list, its own wall time and the CPU time of everything it ran, which must stay at or below 200 CPU-minutes. In the CI run behind the table (commit 09205fc, a fresh clone with an empty HOME, eight cores) `.ci/run` took 1762 s of wall time and 160.7 CPU-minutes in all, and a chain run cost 19.4 to 21.6 CPU-minutes (20.0 at tt, 21.6 at 10 Gb/s) with the six side by side. The model bench's detector and short transistor runs cost 2.0 to 2.9 CPU-minutes a corner in that run (their own printed figures), most of it the short run's 12.5 ns of carrier; its AC, DC and noise decks and the model runs were not timed. The cost is device evaluation at the carrier's time step, and the extracted stages are simulated finger by finger; `doc/failures.md` (the drawn core, and chain bench) gives what was cut.
 
 `make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner, `make design` runs the block design benches at the five corners (figures in `doc/design_benches.md`), `make mismatch` runs the offset bench with 60 samples at ff_hot (the weakest loop gain) and ss_cold and with 300 samples at tt, `make extract` writes the drawn cells' extracted netlists into `build/extracted/`, `make plots` redraws the layout plots, `make crossings` runs each block's shortest bench at the crossed corners of `design/crossings.toml`, `make budget` prints the error budget from the inputs that the model bench wrote at tt in the last sign-off run, `make datasheet-plots` redraws the datasheet's plots from it, and `make signoff` runs the whole sign-off as CI does. `make design`, `make mismatch` and `make crossings` are not part of CI.
 

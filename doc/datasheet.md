@@ -121,7 +121,7 @@ Fitted parameters and figures of the same CI run, one column a corner:
 
 The model's swing is 0.3 to 0.8 dB below the transistors' at every corner. Its long runs reach the transistors' levels within a few percent, but its isolated bits are smaller, because the stages' large-signal edges are faster than a section fitted to the small-signal magnitude. The Q with the interference counted, 8.0 to 13.8 dB, is printed beside the SNR; the interference is judged on the transistors by the chain's eye and error rows.
 
-The model's fault moves the model as it moves the transistors. With the feedback pair 80 um wide, the model bench at tt (`signoff sim signoff/wairx.toml model --corner tt` in a scratch copy with the patch applied, on the netlists of commit f96a714) fitted a loop gain of 32.7 against 16.5, gain1's gain fell from 1.65 to 1.56 and the chain's bandwidth from 3.65 to 2.98 GHz, and snr_db fell from 25.1 to 19.6 dB; the transistors' short-run swing fell from 447.9 to 388.8 mV and the model followed it within 0.49 dB. In CI the fault fails the bandwidth row, an AC bench, since rerunning the model bench at five corners costs about 14 CPU-minutes.
+The model's fault moves the model as it moves the transistors. With the feedback pair 80 um wide, the model bench at tt (`signoff sim signoff/wairx.toml model --corner tt` in a scratch copy with the patch applied, on the netlists of commit f96a714) fitted a loop gain of 32.7 against 16.5, gain1's gain fell from 1.65 to 1.56 and the chain's bandwidth from 3.65 to 2.98 GHz, and snr_db fell from 25.1 to 19.6 dB; the transistors' short-run swing fell from 447.9 to 388.8 mV and the model followed it within 0.49 dB. In CI the fault fails the bandwidth row, an AC bench, since the model bench's transistor runs alone cost 11.8 CPU-minutes over the five corners of the CI run (their printed figures).
 
 The error budget (`make budget`, equation 3 of the reference paper, Section II) takes sigma_int and a2 from the model bench at tt: 1.64 mV rms and 89.1 per volt. With the paper's LNA ahead (25 dB, a noise figure of 10 dB, -43 dBm into it for -18 dBm at the balun) the equivalent noise figure is 16.18 dB, the output SNR 17.81 dB, the sensitivity -43.78 dBm and the input margin 0.78 dB (0.72 to 0.82 dB over the corners).
 
@@ -163,9 +163,9 @@ Mismatch, output offset as 3 sigma about the mean (`make mismatch`, `bench/offse
 | Run | 3 sigma (mV) |
 |---|---|
 | tt, 60 samples, the locked row, extracted core (the run named above) | 14.70 |
-| tt, 300 samples, schematic of the final stages | 13.4 to 13.8 |
-| ff_hot, 60 samples, weakest loop gain (stages before the resize) | 14.45 |
-| ss_cold, 60 samples (stages before the resize) | 16.07 |
+| tt, 300 samples, schematic of the final stages (`signoff sim signoff/wairx.toml offset --corner tt --samples 300 --schematic`) | 13.4 to 13.8 |
+| ff_hot, 60 samples, weakest loop gain (`make mismatch`, schematic of the stages before the resize, commit 7b44728) | 14.45 |
+| ss_cold, 60 samples (`make mismatch`, schematic of the stages before the resize, commit 7b44728) | 16.07 |
 
 Crossings of the specification's ranges (`make crossings`, `design/crossings.toml`, extracted core), outside CI. ss_cold_hv is slow MOS at 1.32 V and -40 C, ff_hot_lv fast MOS at 1.08 V and 85 C, ss_bcs slow MOS at 1.08 V and 85 C with bcs passives, and ff_wcs fast MOS at 1.32 V and -40 C with wcs passives:
 

@@ -23,11 +23,11 @@ Figures in this section come from `signoff sim signoff/wairx.toml model --corner
 - **The model's swing was half the transistors' in a short run started from rest.** The first short transistor run began from the operating point with no carrier, so the loop was centred on the "0" level; in 12 ns of fast mode it moved only part of the way (fast crossover 15 MHz), the "1" bits limited and the "0" bits did not, and the transistors gave 241 mV per pin against the chain's 446 at tt. Fix: the operating point is found with the carrier's PRBS mean already at the amplifier's input, through a source in series with DREF that falls to zero as the carrier rises, and the model takes the same source at its noise input. The transistors then give 447.9 mV at tt.
 - **One real pole a stage made the model's eye too closed.** Five real poles scaled to the chain's 3.65 GHz fall by 1.4 dB at 2.5 GHz where the transistors' response is flat, and the model's swing came out 1.6 dB low at tt (scratch, tt). Fitting each stage's own response did no better (2.1 GHz for the cascade), because the cross-coupled capacitors give each stage peaking and a feed-forward floor. Fix: the four stages share one second-order section with a zero, fitted to the chain's response from the pair's input to the pins behind the buffer's own pole; the fitted cascade's bandwidth is 3.57 GHz against 3.65 at tt. The zero acts on the stage's input ahead of its limiter, as the capacitors do. At tt (scratch) the section alone gave -1.30 dB, tanh limits fitted over the range that the detector's step drives each stage through rather than the whole DC sweep -1.01 dB, and the zero -0.87 dB.
 - **The short run's operating point failed at ss_cold** ("timestep too small" through gmin and source stepping), in fast mode with the centring source. Fix: `.option rshunt=1e12` in the netlist, ahead of the operating point, as the chain bench has it.
-- **The noise was sized first on an open loop.** With the offset loop broken for the difference, the flicker and loop-path noise below a few MHz counted in full (134 nV/rtHz at 10 MHz at the pair's input). Fix: `model/noise.sp` runs `.noise` on the chain with the loop closed in slow mode, as in operation; the loop then takes out what lies below its crossover. The closed chain still gives 1.64 mV rms at the detector output at tt, three quarters of it between 1.6 and 160 MHz, above the slow loop's 3.6 MHz crossover.
+- **The noise was sized first on an open loop.** With the offset loop broken for the difference, the flicker and loop-path noise below a few MHz counted in full (134 nV/rtHz at 10 MHz at the pair's input). Fix: `model/noise.sp` runs `.noise` on the chain with the loop closed in slow mode, as in operation; the loop then takes out what lies below its crossover. The closed chain still gives 1.64 mV rms at the detector output at tt, and about 58% of the output noise power lies between 1.6 and 160 MHz, above the slow loop's 3.6 MHz crossover (`model/noise.sp` at tt in a scratch folder, its spectrum integrated by hand).
 
 ### model_agreement, attempt 1
 
-The bench as committed first, with the model's detector referred to the delivered power. swing_error_db: tt -0.87, ss_hot -0.97, ff_cold -0.88, ff_hot -1.22 dB; ss_cold not measured, its short run's operating point failed (above). Missed at ff_hot. Cause: the detector deck's steady carrier delivered -17.76 dBm and the short run's "1" bits -18.04 dBm for the same generator amplitude (the 0.2 to 0.3 dB difference between a steady carrier and the pattern's bits that the chain bench met before), so the model, driven at the short run's delivered power, took a step about 6% smaller than the transistors' detector gave.
+The bench as committed first, with the model's detector referred to the delivered power (`signoff sim signoff/wairx.toml model --corner CORNER` at each corner, extracted core). swing_error_db: tt -0.87, ss_hot -0.97, ff_cold -0.88, ff_hot -1.22 dB; ss_cold not measured, its short run's operating point failed (above). Missed at ff_hot. Cause: the detector deck's steady carrier delivered -17.76 dBm and the short run's "1" bits -18.04 dBm for the same generator amplitude (the 0.2 to 0.3 dB difference between a steady carrier and the pattern's bits that the chain bench met before), so the model, driven at the short run's delivered power, took a step about 6% smaller than the transistors' detector gave.
 
 ### model_agreement, attempt 2
 
@@ -35,7 +35,14 @@ The model's input is the generator's available voltage, half its EMF, and both r
 
 ### snr, attempt 1
 
-The first figure was the decision-point Q of the noisy model's samples, 20 log10 of (mean1 - mean0) / (sigma1 + sigma0), with the intersymbol interference counted as noise. snr_db: tt 11.09, ss_hot 7.78, ff_cold 13.32, ff_hot 8.80 dB, ss_cold not measured. Missed at every corner: the transistors' own short run gives a Q of 13.05 dB at tt with no noise at all, so the figure measured the eye's spread of levels rather than its noise. The reference paper's output SNR (Section II, equation 2) is the signal's power over the noise's. The bench now prints that ratio at the decisions, the noise-free model's samples about their mean over the mean square of what the seeded noise adds to them, which for OOK in Gaussian noise is Q squared, so 17 dB is a Q of 7: 22.7 to 27.0 dB (22.8 to 26.9 dB in the CI run of commit 09205fc). The Q with interference is still printed (eye_q_db, 8.0 to 13.8 dB in that run), and the chain's eye and error rows judge the interference on the transistors.
+The first figure, in the same runs as model_agreement, attempt 1, was the decision-point Q of the noisy model's samples, 20 log10 of (mean1 - mean0) / (sigma1 + sigma0), with the intersymbol interference counted as noise. snr_db: tt 11.09, ss_hot 7.78, ff_cold 13.32, ff_hot 8.80 dB, ss_cold not measured. Missed at every corner: the transistors' own short run gives a Q of 13.05 dB at tt with no noise at all, so the figure measured the eye's spread of levels rather than its noise. The reference paper's output SNR (Section II, equation 2) is the signal's power over the noise's. The bench now prints that ratio at the decisions, the noise-free model's samples about their mean over the mean square of what the seeded noise adds to them, which for OOK in Gaussian noise is Q squared, so 17 dB is a Q of 7: 22.7 to 27.0 dB (22.8 to 26.9 dB in the CI run of commit 09205fc). The Q with interference is still printed (eye_q_db, 8.0 to 13.8 dB in that run), and the chain's eye and error rows judge the interference on the transistors.
+
+## Sequencer flow, power-down deck and the model's fault
+
+- **The platform's power grid did not fit the sequencer's core** (PDN-0185: the TopMetal straps had no room) at the flow's default utilisation. Fix: `CORE_UTILIZATION = 20` in `flow/config.mk`.
+- **OpenROAD crashed on `sta::max_fanout_violation_count`** in `flow/figures.tcl` when no check report had run before it. Fix: `report_check_types` runs first.
+- **The power-down run took about 7 minutes at ff_hot** once the gate-level sequencer (74 kit cells) replaced the clock-entry cell, because `tran 10p 200n` held every step to 10 ps. Fix: steps of up to 100 ps; the figure moved from 1.80 to 1.79 uA and the run took 1.9 CPU-minutes (`signoff sim signoff/wairx.toml powerdown --corner ff_hot`, work tree).
+- **Two candidates for the model's fault did not fail a met row.** The bias reference XREF at l = 0.13 um instead of 0.26 um lowered every tail current, but the bandwidth row rose to 3.57 GHz at ss_hot, and the buffer's outer devices at 0.26 um left it at 3.15 GHz (`signoff sim signoff/wairx.toml bandwidth --corner ss_hot`, scratch copy). The feedback pair at 80 um fails it at ff_hot (2.72 GHz) and loop_pm_fast at ff_cold (31.4 degrees), and was kept.
 
 ## Redesign of the gain product
 
