@@ -12,7 +12,7 @@ RTL := rtl/wairx_seq.sv rtl/wairx_seq_cosim.sv
 # Design benches, config:bench, each run at the corners below one after another
 DESIGN_BENCHES := det:det det:det_wake det:det_ac det:det_pd det:det_cap \
                   gain:stage gain:limiter gain:amp_chain gain:amp_signal gain:bandwidth \
-                  loop:bias loop:loop_parts loop:loop_range loop:loop_wake
+                  loop:bias loop:loop_parts loop:loop_range loop:loop_wake loop:loop_sleep
 DESIGN_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
 
 # Offset under mismatch away from tt: the weakest loop gain (ff_hot) and the coldest slow corner
@@ -170,6 +170,58 @@ mismatch: rtl
 	        --out build/mismatch/$$corner | sed -n '1,2p' || true; \
 	done | tee build/mismatch.log
 	! grep -Eq 'runs failed|not measured|gave no value' build/mismatch.log
+
+# DETECTOR BRACKET
+# design/det.sp on three views of the detector: its schematic, its extraction
+# as signoff extracts it (pre_layout=0) and the same extraction with the RF
+# units at pre_layout=1. The stages come from their layout in both extractions.
+BRACKET_VIEWS ?= schematic extracted bracket
+BRACKET_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
+BRACKET_JOBS ?= 3
+BRACKET_FIGURES := step_mv gate_mv k_one cin_ff rin_ohm pole_ghz step_pole_mv_ghz
+
+.PHONY: bracket-netlist bracket bracket-chain
+
+# Extracted on every call, because the netlist follows the schematic and the
+# configuration as well as the GDS
+bracket-netlist: build/gds/wairx_det.gds $(GAIN_GDS)
+	$(SIGNOFF) extract signoff/wairx_det.toml wairx_det
+	mkdir -p build/bracket
+	tclsh design/pre_layout.tcl build/extracted/wairx_det.spice build/bracket/wairx_det.spice
+
+bracket: bracket-netlist
+	rm -f build/bracket/det*.txt build/bracket/det*.rc
+	printf '%s\n' $(foreach view,$(BRACKET_VIEWS),$(foreach corner,$(BRACKET_CORNERS),$(view):$(corner))) | \
+	    xargs -P $(BRACKET_JOBS) -n 1 $(SHELL) -c ' \
+	        view=$${1%%:*}; corner=$${1#*:}; \
+	        case $$view in \
+	            schematic) config="design/det.toml"; out=build/bracket/det_schematic.$$corner ;; \
+	            extracted) config="design/bracket.toml -D rf_netlist="; out=build/bracket/det_extracted.$$corner ;; \
+	            bracket) config="design/bracket.toml"; out=build/bracket/det.$$corner ;; \
+	            *) echo "bracket: unknown view $$view" > build/bracket/det_$$view.$$corner.txt; exit 0 ;; \
+	        esac; \
+	        $(SIGNOFF) sim $$config det --corner $$corner --out $$out > $$out.txt 2>&1; \
+	        echo $$? > $$out.rc' run
+	for view in $(BRACKET_VIEWS); do \
+	    for corner in $(BRACKET_CORNERS); do \
+	        out=build/bracket/det_$$view.$$corner; \
+	        [ $$view = bracket ] && out=build/bracket/det.$$corner; \
+	        log=$$out/spec/det/$$corner/run.log; \
+	        echo "det $$view $$corner: $$(grep -hE '^[a-z_0-9]+ = ' $$log 2>/dev/null | \
+	            awk '{printf "%s=%.4g ", $$1, $$3}')"; \
+	        [ "$$(cat $$out.rc 2>/dev/null)" = 0 ] || echo "det $$view $$corner: run failed, see $$out.txt"; \
+	        grep -hE 'runs failed|not measured|gave no value|unknown view' $$out.txt 2>/dev/null; \
+	        for figure in $(BRACKET_FIGURES); do \
+	            grep -qE "^$$figure = -?[0-9]" $$log 2>/dev/null || echo "det $$view $$corner: $$figure not measured"; \
+	        done; \
+	    done; \
+	done | tee build/bracket/det.log
+	! grep -Eq 'run failed|runs failed|not measured|gave no value|unknown view' build/bracket/det.log
+
+# The chain with the detector at the bracket's low end, one corner a call.
+# Not run by bracket: a run costs 20 to 46 CPU-minutes.
+bracket-chain: rtl bracket-netlist
+	$(SIGNOFF) sim design/bracket_chain.toml chain --corner $(CORNER) --out build/bracket/chain.$(CORNER)
 
 # The budget with this chain's sigma_int and a2, as the model bench wrote them
 # at tt in the last sign-off run

@@ -106,7 +106,8 @@ XDUT vdd 0 rfp rfn outp outn en clk dl0 dl1 dl2 ibias ready
 
 .control
 save v(outp) v(outn) v(en) v(data) v(prim) i(vprobe) v(vdd) v(vterm) i(vvdd) i(vvterm)
-+ v(xdut.xcore.fast)
++ v(xdut.xcore.fast) v(xdut.xcore.xamp.xdcoc.fp) v(xdut.xcore.xamp.xdcoc.fn)
++ v(xdut.xcore.vbn) v(xdut.xcore.vbp)
 
 * TIME STEP
 * The trapezoidal rule takes 40% fewer iterations than gear for the same eye.
@@ -151,13 +152,29 @@ setplot tran1
 delete all
 resume
 
+* POWER-DOWN STATE AT THE END OF THE SLEEP
+* The post script refuses the figures unless the sleep has reached the state
+* that a long sleep leaves.
+meas tran sleep_fp find v(xdut.xcore.xamp.xdcoc.fp) at=$&t_wake
+meas tran sleep_fn find v(xdut.xcore.xamp.xdcoc.fn) at=$&t_wake
+meas tran sleep_vbn find v(xdut.xcore.vbn) at=$&t_wake
+meas tran sleep_vbp find v(xdut.xcore.vbp) at=$&t_wake
+let sleep_filter_mv = (sleep_fp - sleep_fn)*1e3
+let sleep_filter_cm_v = (sleep_fp + sleep_fn)/2
+let sleep_vbn_mv = sleep_vbn*1e3
+let sleep_vbp_v = sleep_vbp
+echo "sleep_filter_mv = $&sleep_filter_mv"
+echo "sleep_filter_cm_v = $&sleep_filter_cm_v"
+echo "sleep_vbn_mv = $&sleep_vbn_mv"
+echo "sleep_vbp_v = $&sleep_vbp_v"
+
 * FIGURES FROM THE SECOND WAKE
 meas tran fast_fall when v(xdut.xcore.fast)=0.6 fall=last
 let fast_fall_ns = fast_fall*1e9
 echo "fast_fall_ns = $&fast_fall_ns"
 * The analysis starts in the sleep, where EN is low.
 let t_start = t_wake - t_window
-echo "t_start=$&t_start" > chain.par
+echo "t_start=$&t_start sleep_filter_mv=$&sleep_filter_mv sleep_filter_cm_v=$&sleep_filter_cm_v sleep_vbn_mv=$&sleep_vbn_mv sleep_vbp_v=$&sleep_vbp_v" > chain.par
 let pin = v(prim)*i(vprobe)
 let psup = -v(vdd)*i(vvdd)-v(vterm)*i(vvterm)
 linearize v(outp) v(outn) v(en) v(data) pin psup
@@ -174,6 +191,7 @@ wrdata chain.dat outp outn en data pin psup
 set cpu_seconds = `ps --no-headers -o times -p $$`
 let cpu_min = $cpu_seconds/60
 echo "cpu_min = $&cpu_min"
+rusage all
 .endc
 
 .end

@@ -70,5 +70,6 @@ echo "pin_dbm = $&pin_dbm"
 echo "step_mv = $&step_mv"
 echo "k_one = $&k_one"
 echo "sk_mv = $&sk_mv"
+rusage all
 .endc
 .end

@@ -61,6 +61,7 @@ echo "clkg_min_v = $&clkg_min"
 echo "seq_bias_max_v = $&seq_bias_max"
 echo "seq_fast_max_v = $&seq_fast_max"
 echo "seq_ready_max_v = $&seq_ready_max"
+rusage all
 .endc
 
 .end

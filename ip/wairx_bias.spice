@@ -7,8 +7,8 @@ XPINUP IBIAS BIAS_ON VDD VDD sg13_lv_pmos w=2u l=0.13u ; parks IBIAS at VDD so t
 XPINSWN IBIAS BIAS_ON VREF VSS sg13_lv_nmos w=8u l=0.13u ng=2 ; passes the reference while VREF is low
 XPINSWP IBIAS BIAS_OFF VREF VDD sg13_lv_pmos w=16u l=0.26u ng=4 ; carries it at ss_cold, where the NMOS is nearly off
 XREFDN VREF BIAS_OFF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; minimum size
-XVBNDN VBN BIAS_OFF VSS VSS sg13_lv_nmos w=1u l=0.13u ; discharges the line within 100 ns
-XVBPUP VBP BIAS_ON VDD VDD sg13_lv_pmos w=1u l=0.13u ; minimum useful size
+XVBNDN VBN BIAS_OFF VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 ; empties the 9 pF of tail gates within the chain's 12 ns sleep at ss
+XVBPUP VBP BIAS_ON VDD VDD sg13_lv_pmos w=4u l=0.13u ; VBP within 10 mV of VDD after 12 ns at ss_hot
 
 * REFERENCE
 XREF VREF VREF VSS VSS sg13_lv_nmos w=4u l=0.26u ; 25 uA/um reference density

@@ -21,6 +21,17 @@ XFSWPN SFN FASTB FN VDD sg13_lv_pmos w=10u l=0.13u ng=2 ; matched to XFSWPP
 XFINVP FASTB FAST VDD VDD sg13_lv_pmos w=1u l=0.13u ; small inverter
 XFINVN FASTB FAST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; small inverter
 
+* POWER-DOWN STATE
+* In power-down the filter is cleared and both plates are held at VSS, where
+* gain4's clamped outputs would leave them after a long sleep, so that every
+* wake starts from one state. The holds are small because their leakage
+* flows through the filter while the part runs (about 3 nA at ff_hot, 1 mV of
+* common mode); the clear pair sees almost no drain voltage.
+XCLRN FP BIAS_OFF FN VSS sg13_lv_nmos w=8u l=0.13u ng=2 ; about 0.15 kohm across the 10 pF once the plates are low
+XCLRP FP BIAS_ON FN VDD sg13_lv_pmos w=8u l=0.13u ng=2 ; carries the clear while the plates are still high
+XHOLDP FP BIAS_OFF VSS VSS sg13_lv_nmos w=1u l=0.13u ; takes the common mode down within 2 ns
+XHOLDN FN BIAS_OFF VSS VSS sg13_lv_nmos w=1u l=0.13u ; matched to XHOLDP
+
 * SENSE STAGE
 * The PMOS loads carry the whole tail current, with their gates at the mid-point
 * of the output resistors: current sources to the data, diodes to the common

@@ -5,6 +5,15 @@ namespace eval eye {
     variable columns {time outp outn en data pin psup}
     variable prbs_bits 127
     variable window_bits 32
+
+    # Power-down state at the end of the sleep: the loop's filter cleared and
+    # held at VSS, VBN off and VBP at VDD
+    variable sleep_limits {
+        sleep_filter_mv   {-0.5 0.5}
+        sleep_filter_cm_v {-0.01 0.01}
+        sleep_vbn_mv      {-10 10}
+        sleep_vbp_v       {-0.01 0.01}
+    }
 }
 
 # WAVEFORM FILES
@@ -327,10 +336,35 @@ proc eye::window_centred {differential bits first length} {
     return [expr {$swing > 0 && abs($offset) <= 0.1 * $swing}]
 }
 
+# POWER-DOWN STATE
+# The figures stand only for a wake from the state that a long sleep leaves.
+# VBP is judged against VDD.
+proc eye::check_sleep {options} {
+    variable sleep_limits
+    set vdd [dict get $options vdd]
+    if {$vdd eq ""} {
+        error "eye: the power-down state needs vdd"
+    }
+    dict for {key range} $sleep_limits {
+        set value [dict get $options $key]
+        if {$value eq ""} {
+            error "eye: $key of the power-down state is missing"
+        }
+        if {$key eq "sleep_vbp_v"} {
+            set value [expr {$value - $vdd}]
+        }
+        lassign $range low high
+        if {$value < $low || $value > $high} {
+            error [format "eye: power-down state not reached, %s = %.4g" $key [dict get $options $key]]
+        }
+    }
+}
+
 # COMMAND LINE
 proc eye::options {arguments} {
     set options [dict create bitrate 5e9 t0 0 t_start 0 latency_max 2e-9 vdd "" \
-        pin_target_dbm -18 pin_tolerance_db 0.25]
+        pin_target_dbm -18 pin_tolerance_db 0.25 \
+        sleep_filter_mv "" sleep_filter_cm_v "" sleep_vbn_mv "" sleep_vbp_v ""]
     foreach argument $arguments {
         if {![regexp {^([a-z_0-9]+)=(.+)$} $argument -> key value]} {
             error "eye: cannot parse option '$argument'"
@@ -338,7 +372,7 @@ proc eye::options {arguments} {
         if {![dict exists $options $key]} {
             error "eye: unknown option $key"
         }
-        if {![string is double -strict $value]} {
+        if {![is_number $value]} {
             error "eye: option $key is not a number: '$value'"
         }
         dict set options $key $value
@@ -368,8 +402,12 @@ proc eye::main {arguments} {
             }
         }
     }
+    set options [options [lrange $arguments 1 end]]
+    if {[info exists deck_options]} {
+        check_sleep $options
+    }
     set waves [read_waves [lindex $arguments 0]]
-    set result [analyse $waves [options [lrange $arguments 1 end]]]
+    set result [analyse $waves $options]
     dict for {key value} $result {
         puts [format "%s = %.6g" $key $value]
     }

@@ -61,6 +61,7 @@ wrdata detector.dat det data pin
 set cpu_seconds = `ps --no-headers -o times -p $$`
 let cpu_min = $cpu_seconds/60
 echo "detector_cpu_min = $&cpu_min"
+rusage all
 .endc
 
 .end

@@ -34,6 +34,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata @OUT@ outp outn data
 echo "model_run = done"
+rusage all
 .endc
 
 .end

@@ -87,6 +87,7 @@ wrdata short.dat outp outn det data pin
 set cpu_seconds = `ps --no-headers -o times -p $$`
 let cpu_min = $cpu_seconds/60
 echo "short_cpu_min = $&cpu_min"
+rusage all
 .endc
 
 .end

@@ -245,4 +245,54 @@ test eye-bad-option {a garbled option fails} -body {
     eye::options {bitrate=5G}
 } -returnCodes error -match glob -result "*not a number*"
 
+# POWER-DOWN STATE
+proc sleep_state {changes} {
+    set state [dict merge {vdd 1.2 sleep_filter_mv 0.1 sleep_filter_cm_v 0.002 sleep_vbn_mv 2 sleep_vbp_v 1.199} $changes]
+    set arguments {}
+    dict for {key value} $state {
+        lappend arguments $key=$value
+    }
+    return [eye::check_sleep [eye::options $arguments]]
+}
+
+test eye-sleep-reached {a state inside every limit passes} -body {
+    sleep_state {}
+} -result {}
+
+test eye-sleep-filter-left {2.8 mV left on the filter refuses the figures} -body {
+    sleep_state {sleep_filter_mv 2.8}
+} -returnCodes error -match glob -result "*sleep_filter_mv*"
+
+test eye-sleep-filter-sign {-2.8 mV on the filter refuses the figures too} -body {
+    sleep_state {sleep_filter_mv -2.8}
+} -returnCodes error -match glob -result "*sleep_filter_mv*"
+
+test eye-sleep-cm-high {a filter common mode still at 1.14 V refuses the figures} -body {
+    sleep_state {sleep_filter_cm_v 1.14}
+} -returnCodes error -match glob -result "*sleep_filter_cm_v*"
+
+test eye-sleep-vbp-vdd {VBP is judged against this corner's VDD} -body {
+    sleep_state {vdd 1.32 sleep_vbp_v 1.199}
+} -returnCodes error -match glob -result "*sleep_vbp_v*"
+
+test eye-sleep-vbp-vdd-met {VBP at this corner's VDD passes} -body {
+    sleep_state {vdd 1.32 sleep_vbp_v 1.319}
+} -result {}
+
+test eye-sleep-vbn {VBN still at 30 mV refuses the figures} -body {
+    sleep_state {sleep_vbn_mv 30}
+} -returnCodes error -match glob -result "*sleep_vbn_mv*"
+
+test eye-sleep-vbp {VBP 50 mV below VDD refuses the figures} -body {
+    sleep_state {sleep_vbp_v 1.15}
+} -returnCodes error -match glob -result "*sleep_vbp_v*"
+
+test eye-sleep-missing {a state without VBP fails} -body {
+    eye::check_sleep [eye::options {vdd=1.2 sleep_filter_mv=0 sleep_filter_cm_v=0 sleep_vbn_mv=0}]
+} -returnCodes error -match glob -result "*sleep_vbp_v*missing*"
+
+test eye-sleep-garbled {a garbled state value fails} -body {
+    eye::options {sleep_vbn_mv=nan}
+} -returnCodes error -match glob -result "*not a number*"
+
 cleanupTests

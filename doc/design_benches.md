@@ -14,7 +14,7 @@ Detector with gain1 as load, -18 dBm delivered into the bench balun (`bench/det_
 | k, isolated "1", schematic / extracted | 0.685 / 0.660 | 0.631 / 0.607 | 0.644 / 0.613 | 0.712 / 0.695 | 0.721 / 0.695 |
 | S k, schematic / extracted (mV) | 35.6 / 47.6 | 40.0 / 53.7 | 33.3 / 43.7 | 35.5 / 48.9 | 28.9 / 38.6 |
 
-The extracted RF units have less gate resistance than the schematic's instances, so the balun delivers more gate swing for the same power (107 against 92 mV at tt in `design/det.sp`, a scratch configuration with the detector's layout key) and the step rises by 39 to 41%. The wiring on TAP and TAPREF (39 and 34 fF, 25 fF of TAP's to VSS) slows the output, and k falls by 0.02 to 0.03. With the units' strips on Metal1 and Metal2 over their whole length TAP carried 84 fF and k fell by 0.08 to 0.10 (wake, attempt 3, in `doc/failures.md`). S k, which the chain's swing follows, rises by 31 to 38%. DOUT and DREF carry 4.8 and 4.7 fF of wiring.
+The extracted RF units keep the kit's 40 ohm gate resistance, but the extraction's pre_layout=0 takes the model's overlap and fringe capacitance from behind it, and Magic puts the gate nets' wiring capacitance in front of it. The gate capacitance stays about the same and the input's real part falls to 0.56 to 0.61 of the schematic's, so the balun delivers more gate swing for the same power (107.3 against 92.1 mV at tt) and the step rises by 38 to 41% (Detector bracket, below). The wiring on TAP and TAPREF (39 and 34 fF, 25 fF of TAP's to VSS) slows the output, and k falls by 0.02 to 0.03. With the units' strips on Metal1 and Metal2 over their whole length TAP carried 84 fF and k fell by 0.08 to 0.10 (wake, attempt 3, in `doc/failures.md`). S k, which the chain's swing follows, rises by 31 to 38%. DOUT and DREF carry 4.8 and 4.7 fF of wiring.
 
 Stage gain-bandwidth in the core, each with its next stage as load (`bench/stages.sp`), in GHz. Schematic: `signoff sim signoff/wairx_gain1.toml stages --corner CORNER --schematic`, which runs every stage from its schematic; extracted: `signoff run signoff/wairx_gainN.toml`, with only that stage drawn.
 
@@ -30,6 +30,35 @@ The drawn stages keep 93.7 to 95.8% of the schematic's gain-bandwidth at ss_hot,
 The bandwidth row on the extracted core reads 3.62, 3.56, 3.26, 3.66 and 3.34 GHz at tt, ss_cold, ss_hot, ff_cold and ff_hot (`signoff run signoff/wairx.toml`), with 0.9, 2.0, 0.5, 1.4 and 0.5 dB of peaking (the same deck with a peaking measure, scratch configuration). A from DOUT-DREF to gain4's output is 16.8, 19.5, 10.0, 22.5 and 11.8.
 
 When the one parameterised stage cell became the four fixed cells, the bandwidth bench at tt gave 3.333 GHz and a gain to the buffer input of 15.82, as before the change (`signoff sim signoff/wairx.toml bandwidth --corner tt` on commit eb25a59, schematic).
+
+### Detector bracket
+
+We bracket the extracted detector's step between two netlists that differ only in where the RF units' overlap and fringe capacitance sits. The plain extraction is `signoff extract`'s netlist, with pre_layout=0 on every device. The low end is a copy of it with pre_layout=1 on the 28 RF units (rfmode=1, gate on RFP or RFN) and nothing else changed. `design/pre_layout.tcl` writes it into `build/bracket/wairx_det.spice` and stops unless it finds exactly 28 such units. Both extracted views take gain1 and gain2 from their layout, and the schematic view takes every cell from its schematic. The bench is `design/det.sp` at -18 dBm delivered (-17.99 to -18.01 dBm in every run).
+
+- Schematic: `signoff sim design/det.toml det --corner CORNER`
+- Extracted, pre_layout=0: `signoff sim design/bracket.toml det -D rf_netlist= --corner CORNER`
+- Extracted, RF units at pre_layout=1: `signoff sim design/bracket.toml det --corner CORNER`
+
+`make bracket` extracts the detector, writes the low end's netlist and runs all fifteen, three at a time, into `build/bracket/`. Each run costs about 1.7 CPU-minutes, and the whole target took 25.6 CPU-minutes and 10.4 minutes of wall time.
+
+| Figure, schematic / extracted / extracted at pre_layout=1 | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Step S (mV) | 51.9 / 72.1 / 52.0 | 63.3 / 88.5 / 63.4 | 51.7 / 71.2 / 52.2 | 49.8 / 70.4 / 49.6 | 40.0 / 55.6 / 40.1 |
+| Gate amplitude, differential peak (mV) | 92.1 / 107.3 / 91.3 | 89.6 / 104.7 / 88.9 | 95.3 / 110.8 / 95.0 | 86.5 / 101.3 / 85.4 | 91.4 / 106.4 / 90.6 |
+| Input capacitance, series (fF) | 36.6 / 37.7 / 49.6 | 37.1 / 38.2 / 50.1 | 34.8 / 36.4 / 47.9 | 39.5 / 39.9 / 52.4 | 37.2 / 38.1 / 50.3 |
+| Input real part, series (ohm) | 19.8 / 11.5 / 10.5 | 21.2 / 12.3 / 11.3 | 19.6 / 11.0 / 10.1 | 20.6 / 12.5 / 11.3 | 19.6 / 11.6 / 10.5 |
+| k, isolated "1" | 0.685 / 0.639 / 0.585 | 0.631 / 0.583 / 0.530 | 0.644 / 0.588 / 0.537 | 0.712 / 0.677 / 0.622 | 0.721 / 0.675 / 0.622 |
+| S k (mV) | 35.6 / 46.0 / 30.4 | 40.0 / 51.6 / 33.6 | 33.3 / 41.9 / 28.0 | 35.5 / 47.7 / 30.8 | 28.9 / 37.6 / 24.9 |
+| DOUT pole (GHz) | 1.86 / 1.59 / 1.56 | 1.64 / 1.40 / 1.38 | 1.62 / 1.38 / 1.35 | 2.17 / 1.88 / 1.84 | 2.21 / 1.89 / 1.86 |
+| S times the pole (mV GHz) | 96.4 / 114.8 / 81.0 | 103.7 / 124.0 / 87.2 | 83.9 / 98.4 / 70.6 | 108.2 / 132.4 / 91.5 | 88.3 / 105.0 / 74.5 |
+
+The plain extraction holds the gate capacitance within 1.7 fF of the schematic's, but its real part is 11.0 to 12.5 ohm against 19.6 to 21.2. The balun delivers the same power into about 0.6 of the resistance, so the gate swing rises by 16 to 17% and the square-law step by 38 to 41%. With pre_layout=1 the model's overlap and fringe capacitance (11.5 to 12.5 fF differential) returns behind the gate resistance, while Magic's stays in front. The real part stays low (10.1 to 11.3 ohm), the capacitance rises to 47.9 to 52.4 fF, and at every corner the gate swing comes back to within 1.2% of the schematic's and the step to within 1%.
+
+The low end is the likelier one physically. The overlap and fringe capacitance lies along the gate fingers, behind their resistance, and Magic's extraction holds little of it. Its capacitance on RFP and RFN is their wiring (6.8 fF between them, 8.5 and 9.1 fF to VSS, 3.7 fF each to the dummy's gates), with only 0.55 and 0.54 fF to TAP, the units' drains. The plain extraction's 38 to 41% is therefore most likely an artefact of where the netlist puts that capacitance, not a gain of the layout.
+
+At the low end k falls by a further 0.05, so S k is 13 to 16% below the schematic's, and S times the pole 15 to 16%. The runs do not separate the overlap that pre_layout=1 also restores on TAP from the slower build-up of the gate swing behind the larger capacitance. k here lies about 0.02 below the `bench/det_step.sp` figures above at pre_layout=0 with the same step, because gain1 and gain2 are drawn here and schematic there.
+
+The chain runs at the low end from `design/bracket_chain.toml`, the chain bench of `signoff/wairx.toml` with this netlist for the detector, one corner a call (`make bracket-chain CORNER=tt`). Its swing at each corner is recorded apart from this table.
 
 ## Gain product
 
