@@ -7,11 +7,13 @@ wairx startup: supply ramp, wake, sleep and wake again, every bias line against 
 
 * TIMELINE
 * EN rises 19 ns after the supply, falls 120 ns later, and rises again after a
-* 200 ns sleep, each time 1.35 ns after a rising clock edge.
+* 40 ns sleep, each time 1.35 ns after a rising clock edge. The sleep is kept
+* short because the sleeping core took about five iterations a time point at
+* ss_cold, and the lines are held in power-down rather than left to decay.
 .param t_en1=40.05n
 .param t_sleep=160.05n
-.param t_en2=360.05n
-.param t_end=490n
+.param t_en2=200.05n
+.param t_end=330n
 .csparam t_en1={t_en1}
 .csparam t_sleep={t_sleep}
 .csparam t_en2={t_en2}
