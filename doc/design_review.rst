@@ -118,7 +118,7 @@ schematic.
        aimed at the bandwidth row, an AC bench, and the power-down deck with
        the gate-level sequencer takes steps of up to 100 ps.
      - ``.ci/run`` prints its wall time and the CPU time of all it ran, and
-       fails above 200 CPU-minutes; README (Use).
+       gates the work on ngspice's counts (E5); README (Use).
    * - R14
      - At 0.5 mA the detector's 5 GHz pole allows 80 fF, less than gain1's
        input.
@@ -359,9 +359,90 @@ schematic, and name their run.
        on 2 cores and leave too little of CI's 120 minutes.
      - medium
      - ``.ci/run`` prints each chain run's CPU time, its wall time and the
-       CPU time of all it ran (the shell's ``times``), and fails above 200
-       CPU-minutes. The drawn stages multiplied the devices to simulate;
+       CPU time of all it ran (the shell's ``times``). It failed above 200
+       CPU-minutes until that gate failed on a slower host, and now gates
+       the work on ngspice's counts (E5). The drawn stages multiplied the devices to simulate;
        the headers were drawn in 30 um fingers to cut them. A chain run
        cost 22.6 to 23.9 CPU-minutes (22.95 at tt) in ``signoff run`` with
        the six side by side, against 25.
      - Every CI run; README (Use).
+
+Review of the gain-hold plan
+----------------------------
+
+With the specification built and the core drawn, the landed tree was run again
+on a fresh clone on another host of the same kind, the detector was bracketed,
+and the plan for holding the gain over corners was read by one reviewer who had
+the specification, the plan, the landed netlists, the datasheet and the
+design-bench figures. Nothing was simulated by the reviewer. E1 to E3 belong to
+the gain redesign, which is not built yet, and stay open with it. The same
+review found that the datasheet's reason for the extracted detector's larger
+step (less gate resistance) is not what the bracket shows; that text now gives
+the bracket's reading. Figures in the fix column are from the extracted core
+and name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The stages give 6.5 to 7.5 of gain per volt of load drop, and at
+       both ss corners the tails carry 0.71 to 0.82 of a saturated copy's
+       current at full signal, so a reference that raises the current there
+       would drive the tails further into triode.
+     - high
+     - Open: tails widened for a saturation voltage of at most 0.1 V at the
+       ss_hot current, before the gm reference. Not built yet.
+     - ``signoff/pending`` (swing); the stage design bench's tail drain at
+       every corner, once built.
+   * - E2
+     - The product S k A G holds the swing only at the optimistic end of the
+       detector bracket, and raising A and G costs past 48 mW.
+     - high
+     - Open: the product sized on the schematic's step, k first. The
+       bracket is built and run: with the RF units at pre_layout=1 the step
+       is within 1% of the schematic's at every corner, and the chain's
+       swing falls to 339.2 mV at tt and 157.5 mV at ss_hot (``make
+       bracket-chain``, design runs outside CI).
+     - ``make bracket``; ``make bracket-chain``; ``signoff/pending``
+       (swing).
+   * - E3
+     - The loop's range at gain1's input is short at ss_cold (71 mV
+       against 72.5) and moves with a held gm.
+     - medium
+     - Open: the feedback pair's current set with the held gm in view. Not
+       built yet.
+     - The loop range design bench at every corner, once built.
+   * - E4
+     - The chain's 12 ns sleep left the loop's 10 pF filter charged (7 us
+       to discharge) and VBN still falling, so the wake row was measured
+       from the centring of the first wake; the start-up bench judged each
+       line against its own final value.
+     - high
+     - In power-down the filter is cleared and both plates held at VSS, and
+       VBN and VBP are driven off by 8 um and 4 um devices. At the end of the
+       sleep the filter holds at most 0.09 mV, its common mode 3.8 mV, VBN
+       1.8 mV and VBP is within 0.2 mV of VDD at every corner. The wake from
+       that state is met at tt, ss_cold, ff_cold and ff_hot and stays
+       pending at ss_hot. The start-up bench judges VBN, VBP and one tail
+       current against an always-on reference bias, from a dead supply and
+       after a run and a sleep.
+     - Chain ``sleep_*`` figures, refused by ``meas/eye.tcl`` outside their
+       limits (tests ``eye-sleep-*``); wake row at every corner; start-up
+       row; ``design/loop_sleep.sp``.
+   * - E5
+     - A limit in CPU-minutes failed on a slower host with no change of
+       design (348.5 against 200), and counting iterations alone would miss
+       the devices that drawing adds.
+     - high
+     - Every transient run prints ngspice's counts, and ``.ci/run`` sums
+       transient iterations times circuit equations over every run against
+       a fixed ceiling, failing on a run whose counts cannot be read. CPU
+       and wall time are printed, not gated.
+     - ``meas/cost.tcl`` in every CI run (tests ``tests/cost.test``);
+       README (Use).

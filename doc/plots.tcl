@@ -239,7 +239,7 @@ proc plots::gnuplot {output script} {
 proc plots::chain_run {folder} {
     set path [file join $folder chain.par]
     set line [lindex [read_lines $path] 0]
-    if {![regexp {^t_start=\S+$} $line]} {
+    if {![regexp {(^|\s)t_start=\S+} $line]} {
         error "plots: $path holds no t_start"
     }
     set options [eye::options $line]

@@ -131,4 +131,12 @@ test plots-chain-start {a chain.par without t_start fails} -body {
     plots::chain_run $folder
 } -returnCodes error -match glob -result "*holds no t_start*"
 
+test plots-chain-state {a chain.par with the power-down state after t_start is read} -body {
+    set folder [makeDirectory plots_chain_state]
+    set channel [open [file join $folder chain.par] w]
+    puts $channel "t_start=4.7e-08 sleep_filter_mv=0.0023 sleep_filter_cm_v=0.0016 sleep_vbn_mv=-0.99 sleep_vbp_v=1.19995"
+    close $channel
+    plots::chain_run $folder
+} -returnCodes error -match glob -result "*cannot read*chain.dat*"
+
 cleanupTests

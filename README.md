@@ -11,29 +11,29 @@ wairx is the envelope detector and limiting amplifier of a 50 GHz on-off-keying 
  CLK -> NAND2(EN) -> [seq] -> BIAS_ON, FAST (kit buffers), READY
 ```
 
-The detector and its dummy are one cell, so the dummy that sets the amplifier's reference matches the detector unit for unit. Each side of the push-push pair is 14 RF units of 4 um, each its own instance, over an NMOS cascode and an rppd load across which the DL bits switch triode PMOS legs. The dummy's gates follow the RF gates' common mode through a resistor pair of their own, so DREF moves with the error that a carrier edge leaves there. Gain1 to gain3 are linear stages with rppd loads and cross-coupled cap_cmim, tapered toward the buffer, each its own cell with fixed sizes (wairx_gain1 to wairx_gain4). Gain1 is a 12 um pair, because it is the detector's load. Gain4 limits at about +-0.6 V and drives an fT-doubler buffer with open drains, each of whose devices is four interleaved units, so that the kit's per-instance length error, which the loop does not correct there, averages over them. The offset loop takes the buffer input through a passive filter, whose fast and slow poles FAST switches, amplifies its mean in two sense stages and injects at gain1's outputs through a small feedback pair whose standing current comes from PMOS sources. The sequencer starts the bias, holds the loop's fast pole for HOLD clock cycles and then raises READY.
+The detector and its dummy are one cell, so the dummy that sets the amplifier's reference matches the detector unit for unit. Each side of the push-push pair is 14 RF units of 4 um, each its own instance, over an NMOS cascode and an rppd load across which the DL bits switch triode PMOS legs. The dummy's gates follow the RF gates' common mode through a resistor pair of their own, so DREF moves with the error that a carrier edge leaves there. Gain1 to gain3 are linear stages with rppd loads and cross-coupled cap_cmim, tapered toward the buffer, each its own cell with fixed sizes (wairx_gain1 to wairx_gain4). Gain1 is a 12 um pair, because it is the detector's load. Gain4 limits at about +-0.6 V and drives an fT-doubler buffer with open drains, each of whose devices is four interleaved units, so that the kit's per-instance length error, which the loop does not correct there, averages over them. The offset loop takes the buffer input through a passive filter, whose fast and slow poles FAST switches, amplifies its mean in two sense stages and injects at gain1's outputs through a small feedback pair whose standing current comes from PMOS sources. The sequencer starts the bias, holds the loop's fast pole for HOLD clock cycles and then raises READY. In power-down the loop's filter is cleared and held at VSS and every bias line is driven off, so each wake starts from the state that a long sleep leaves.
 
 The detector and the four gain stages are drawn in Magic from the kit's device generators (`layout/`), and every bench simulates them from their extracted layout. The buffer, the offset loop and the bias stay schematic.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wairx.toml` on the netlists, layout scripts, model and benches committed with this table, in the CI run of commit 09205fc (`.ci/run` on a fresh clone), and the drawn cells' rows from `signoff run signoff/CELL.toml` in the same run. The detector and the four gain stages are simulated from their extracted layout ("extracted" below, capacitance only); the buffer, the offset loop and the bias are schematic. signoff's own table calls these rows "schematic", because the netlist holds schematic blocks. The model's rows come from the Verilog-A model with its parameters fitted at the same corner, and the flow's rows from the routed gate-level sequencer. The worst corner is named where a row is measured at every corner; `doc/datasheet.md` gives every corner, the schematic view too.
+Every figure below comes from `signoff run signoff/wairx.toml` on the netlists, layout scripts, model and benches committed with this table, in the CI run of commit f04505d (`.ci/run` on a fresh clone), and the drawn cells' rows from `signoff run signoff/CELL.toml` in the same run. The detector and the four gain stages are simulated from their extracted layout ("extracted" below, capacitance only); the buffer, the offset loop and the bias are schematic. signoff's own table calls these rows "schematic", because the netlist holds schematic blocks. The model's rows come from the Verilog-A model with its parameters fitted at the same corner, and the flow's rows from the routed gate-level sequencer. The worst corner is named where a row is measured at every corner; `doc/datasheet.md` gives every corner, the schematic view too.
 
 | Row | Limit | tt | Worst (corner) | Bench | View | Status |
 |---|---|---|---|---|---|---|
 | Bit errors after wake, tt (function_tt) | 0 | 0 | 0 (every corner) | chain | extracted | met |
 | Bit errors after wake (function) | 0 | 0 | 0 (every corner) | chain | extracted | met |
-| Swing per pin, 5 Gb/s, -18 dBm | at least 400 mV | 445.8 mV | 213.3 mV (ss_hot); 286.3 at ff_hot, met at tt, ss_cold (445.6) and ff_cold (582.2) | chain | extracted | pending |
-| Enable to open eye | at most 100 ns | 23.6 ns | 100.4 ns (ss_hot); 15.7 to 45.7 elsewhere | chain | extracted | pending |
+| Swing per pin, 5 Gb/s, -18 dBm | at least 400 mV | 445.8 mV | 213.6 mV (ss_hot); 286.3 at ff_hot, met at tt, ss_cold (445.7) and ff_cold (582.4) | chain | extracted | pending |
+| Enable to open eye, from the power-down state | at most 100 ns | 24.6 ns | 100.17 ns (ss_hot); 17.7 to 45.7 elsewhere | chain | extracted | pending |
 | Active power | at most 48 mW | 43.0 mW | | chain | extracted | met |
-| Delivered input power (check of the bench) | -18 +- 0.25 dBm | -18.11 dBm | -18.12 dBm (ss_hot) | chain | extracted | held |
+| Delivered input power (check of the bench) | -18 +- 0.25 dBm | -18.10 dBm | -18.12 dBm (ss_hot) | chain | extracted | held |
 | Bandwidth, detector output to buffer output | at least 3.0 GHz | 3.62 GHz | 3.26 GHz (ss_hot) | bandwidth | extracted | met |
-| Output offset, 3 sigma of 60 samples | within +-20 mV | 14.7 mV | | offset | extracted | met |
+| Output offset, 3 sigma of 60 samples | within +-20 mV | 14.8 mV | | offset | extracted | met |
 | Offset loop phase margin, fast pole | at least 60 deg | 73.5 deg | 63.0 deg (ff_cold) | loop | extracted | met |
-| Offset loop phase margin, slow pole | at least 60 deg | 82.8 deg | 77.4 deg (ff_cold) | loop | extracted | met |
-| Offset loop slow pole | at most 450 kHz | 21.4 kHz | 26.5 kHz (ff_cold) | loop | extracted | met |
-| Bias start-up after a supply ramp | at most 100 ns | 21.3 ns | 21.3 ns (tt) | startup | extracted | met |
-| Power-down current, ff_hot | at most 5 uA | | 1.79 uA (ff_hot), with the gate-level sequencer | powerdown | extracted | met |
+| Offset loop phase margin, slow pole | at least 60 deg | 82.8 deg | 77.5 deg (ff_cold) | loop | extracted | met |
+| Offset loop slow pole | at most 450 kHz | 21.3 kHz | 26.5 kHz (ff_cold) | loop | extracted | met |
+| Bias start-up after a supply ramp and after a sleep, lines and a tail current within 5% of their operating point | at most 100 ns | 22.8 ns | 25.8 ns (ss_hot) | startup | extracted | met |
+| Power-down current, ff_hot | at most 5 uA | | 1.80 uA (ff_hot), with the gate-level sequencer | powerdown | extracted | met |
 | Open eye at 10 Gb/s (stretch) | at least 0 mV | -360.0 mV | | chain | extracted | missed, gates nothing |
 | Sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | | seq | RTL | met |
 | Output SNR, -18 dBm, noise from .noise | at least 17 dB | 25.0 dB | 22.8 dB (ss_hot) | model | model | met |
@@ -52,7 +52,9 @@ Each drawn cell passes the kit's DRC with no error and matches its schematic in 
 | `signoff/wairx_gain3.toml` | gain3's gain-bandwidth in the core | at least 9.37 GHz | 9.40 GHz (ss_hot) | met |
 | `signoff/wairx_gain4.toml` | gain4's gain-bandwidth in the core | at least 10.15 GHz | 10.00 GHz (ss_hot) | pending |
 
-The pending rows, with their reasons, are in `signoff/pending`, which CI prints. The chain receives the pattern without error after EN + 100 ns at every corner. The swing is met at tt and the cold corners and short at the hot ones, where every stage's tail current, fixed by IBIAS, gives A of 10.0 and 11.8 against 16.8 to 22.5 elsewhere. The wake is met at four corners and misses by 0.4 ns at ss_hot, where the detector's slower step leaves the 32-bit windows 8 to 10% off centre to the end of the run. Drawing the stages first cost a fifth of the bandwidth; the stages now carry about 1.3 times the current into lower loads, which holds the bandwidth row at every corner and costs 4 mW. gain4's own row misses by 1.5% at ss_hot, the cost of its output wiring against the buffer's load. Each missed row has three recorded attempts in `doc/failures.md`. The 10 Gb/s stretch eye is closed. The block design figures, the comparison of each drawn cell with its schematic, the mismatch runs and the crossings are in `doc/design_benches.md`, and the review findings in `doc/design_review.rst`.
+The pending rows, with their reasons, are in `signoff/pending`, which CI prints. The chain receives the pattern without error after EN + 100 ns at every corner. The swing is met at tt and the cold corners and short at the hot ones, where every stage's tail current, fixed by IBIAS, gives A of 10.0 and 11.8 against 16.8 to 22.5 elsewhere. The wake is measured from the power-down state: the chain deck prints the loop's filter, VBN and VBP at the end of its 12 ns sleep (at most 0.09 mV across the filter, 3.8 mV of its common mode, 1.8 mV on VBN and VBP within 0.2 mV of VDD at every corner), and the post script refuses the figures unless they sit within 0.5 mV, 10 mV, 10 mV and 10 mV of that state. From it the wake is met at four corners, at most 4.6 ns slower than from the warm start that the bench measured before, and misses by 0.17 ns at ss_hot, where the detector's intersymbol interference leaves the 32-bit windows 8 to 10% off centre to the end of the run in a chain that does not limit. The start-up bench wakes the part once from a dead supply and again after a 40 ns sleep, and judges VBN, VBP and a tail finger's current against an always-on copy of the bias block. Drawing the stages first cost a fifth of the bandwidth; the stages now carry about 1.3 times the current into lower loads, which holds the bandwidth row at every corner and costs 4 mW. gain4's own row misses by 1.5% at ss_hot, the cost of its output wiring against the buffer's load. Each missed row has three recorded attempts in `doc/failures.md`, the wake's from the warm start. The 10 Gb/s stretch eye is closed. The block design figures, the comparison of each drawn cell with its schematic, the mismatch runs and the crossings are in `doc/design_benches.md`, and the review findings in `doc/design_review.rst`.
+
+The extracted detector's step is bracketed (`make bracket`, `doc/design_benches.md`, Detector bracket). The plain extraction takes the RF model's overlap and fringe capacitance from behind its gate resistance (pre_layout=0) and puts the gate nets' wiring in front of it, so the input's real part falls to about 0.6 of the schematic's and the step rises by 38 to 41%. With the 28 RF units at pre_layout=1 the step is within 1% of the schematic's at every corner, and that is the likelier end, because the capacitance along the gate fingers sits behind their resistance and Magic's extraction holds little of it. At that end the chain swings 339.2 mV at tt and 157.5 mV at ss_hot, and wakes in 107.0 ns at tt (`make bracket-chain`, design runs outside CI on the netlists of commit adbb0f9), against 445.8 and 213.6 mV on the plain extraction. The swing met at tt therefore rests on the optimistic end of the bracket.
 
 The error budget (`make budget`, equation 3 of the reference paper, Section II) takes this chain's sigma_int and a2 from the model bench at tt: 1.64 mV rms at the detector output from `.noise` of the closed chain, and a2 of 89.1 per volt from the detector's step over the delivered mean-square input. With the paper's LNA ahead (25 dB of gain, a noise figure of 10 dB, -43 dBm into it for -18 dBm at the balun) the equivalent noise figure is 16.18 dB and the input margin 0.78 dB (0.72 to 0.82 dB over the five corners). The detector and the amplifier then add about 0.2 dB to the LNA's share, so the margin is set by the LNA's noise figure. About 58% of the output noise power at tt lies between 1.6 and 160 MHz, just above the slow loop's 3.6 MHz crossover, where the loop no longer suppresses it (`model/noise.sp` at tt in a scratch folder, on the netlists of commit f96a714, its spectrum integrated by hand); at the decisions it is a slow wander, and the model carries it as white noise of the same power.
 
@@ -100,9 +102,9 @@ make flow     # the sequencer through OpenROAD into build/flow, and its gate-lev
 make model    # the Verilog-A model into build/model/wairx.osdi
 ```
 
-CI runs `.ci/run`: it installs Tcl, make and patch, builds the sequencer, the model, the layout and the sequencer's flow, runs `make test`, then `signoff run` on each configuration in `signoff/`, the five drawn cells' configurations beside the chain's, and prints each chain run's CPU time, the pending list, its own wall time and the CPU time of everything it ran, which must stay at or below 200 CPU-minutes. In the CI run behind the table (commit 09205fc, a fresh clone with an empty HOME, eight cores) `.ci/run` took 1762 s of wall time and 160.7 CPU-minutes in all, and a chain run cost 19.4 to 21.6 CPU-minutes (20.0 at tt, 21.6 at 10 Gb/s) with the six side by side. The model bench's detector and short transistor runs cost 2.0 to 2.9 CPU-minutes a corner in that run (their own printed figures), most of it the short run's 12.5 ns of carrier; its AC, DC and noise decks and the model runs were not timed. The cost is device evaluation at the carrier's time step, and the extracted stages are simulated finger by finger; `doc/failures.md` (the drawn core, and chain bench) gives what was cut.
+CI runs `.ci/run`: it installs Tcl, make and patch, builds the sequencer, the model, the layout and the sequencer's flow, runs `make test`, then `signoff run` on each configuration in `signoff/`, the five drawn cells' configurations beside the chain's. Every transient run prints ngspice's own counts (`rusage all`), and `meas/cost.tcl` sums each run's transient iterations times its circuit equations over every configuration, planted-fault reruns included. CI fails when a transient run's counts cannot be read or when the sum passes the ceiling written in `.ci/run`, 9171702287, which is the sum of the CI run of commit f04505d (8337911170) plus 10%. The ceiling is not raised, so work added later must be paid for by cutting work elsewhere. CI also prints each chain run's CPU time, the count table, the pending list, its own wall time and the CPU time of everything it ran; none of these gates anything, because hosts of one kind differ about twofold in speed. In the CI run behind the table (commit f04505d, a fresh clone with an empty HOME, eight cores of a 2.0 GHz Xeon host) `.ci/run` took 4955 s of wall time and 411.8 CPU-minutes in all, and a chain run cost 47.4 to 51.7 CPU-minutes (50.6 at tt, 57.3 at 10 Gb/s) with the six side by side. The six chain runs make 76% of the count sum, the five model benches 12%, the five start-up runs 9%, and the detector's step bench and the power-down run the rest. A 2-core host of this speed would need about 206 minutes for the same work, past CI's 120, so cutting the chain's work remains open. The cost is device evaluation at the carrier's time step, and the extracted stages are simulated finger by finger; `doc/failures.md` (the drawn core, and chain bench) gives what was cut.
 
-`make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner, `make design` runs the block design benches at the five corners (figures in `doc/design_benches.md`), `make mismatch` runs the offset bench with 60 samples at ff_hot (the weakest loop gain) and ss_cold and with 300 samples at tt, `make extract` writes the drawn cells' extracted netlists into `build/extracted/`, `make plots` redraws the layout plots, `make crossings` runs each block's shortest bench at the crossed corners of `design/crossings.toml`, `make budget` prints the error budget from the inputs that the model bench wrote at tt in the last sign-off run, `make datasheet-plots` redraws the datasheet's plots from it, and `make signoff` runs the whole sign-off as CI does. `make design`, `make mismatch` and `make crossings` are not part of CI.
+`make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner, `make design` runs the block design benches at the five corners (figures in `doc/design_benches.md`), `make mismatch` runs the offset bench with 60 samples at ff_hot (the weakest loop gain) and ss_cold and with 300 samples at tt, `make extract` writes the drawn cells' extracted netlists into `build/extracted/`, `make plots` redraws the layout plots, `make crossings` runs each block's shortest bench at the crossed corners of `design/crossings.toml`, `make bracket` runs the detector's design bench at the five corners on its schematic, its plain extraction and its extraction with the 28 RF units at pre_layout=1, `make bracket-chain CORNER=tt` runs the chain with the detector at that low end, `make budget` prints the error budget from the inputs that the model bench wrote at tt in the last sign-off run, `make datasheet-plots` redraws the datasheet's plots from it, and `make signoff` runs the whole sign-off as CI does. `make design`, `make mismatch`, `make crossings`, `make bracket` and `make bracket-chain` are not part of CI.
 
 ## Layout of the repository
 

@@ -18,24 +18,25 @@ wairx is the envelope detector and limiting amplifier of a 50 GHz on-off-keying 
 
 After EN rises, the sequencer's two-stage synchroniser raises BIAS_ON and FAST on the second clock edge. FAST falls HOLD cycles later and READY rises with it. EN low clears the synchroniser at once and the rest of the sequencer on the next edges, and BIAS_ON, FAST and READY are gated by EN, so power-down does not wait for the clock. Balanced OOK data must be present from BIAS_ON until READY, because the fast loop centres on the mean of the detected signal during the hold. READY does not indicate a carrier, and a burst that starts after READY meets an offset of half the swing, which only the slow pole removes.
 
+In power-down the offset loop's filter is cleared and held at VSS, and VBN and VBP are driven off, within 12 ns of EN falling at every corner. Every wake, after a sleep of any length, therefore starts from that state, and the fast loop centres from zero. The chain bench shows the state at the end of its sleep and refuses its figures when the state is not reached.
+
 ## Results
 
-The extracted and model figures come from the CI run of commit 09205fc (`.ci/run` on a fresh clone with an empty HOME: `signoff run` of every configuration, exit 0, 1762 s of wall time and 160.7 CPU-minutes in all). "extracted" is the core with the detector and the four stages simulated from their extracted layout (capacitance only) and the buffer, the loop and the bias from their schematics; signoff's own table calls these rows schematic, because the netlist holds schematic blocks. "schematic" is every block from its schematic, from `signoff sim signoff/wairx.toml BENCH --corner CORNER --schematic` on the same netlists, run once for this table; those runs put every bench at all five corners, and only the corners of the row are shown. "model" is the Verilog-A model with its parameters fitted at that corner on the extracted core. The flow's rows are read from the routed sequencer, and the sequencer's bench from its RTL. A blank is a corner that the row does not hold.
+The extracted and model figures come from the CI run of commit f04505d (`.ci/run` on a fresh clone with an empty HOME: `signoff run` of every configuration, exit 0, 4955 s of wall time and 411.8 CPU-minutes in all on eight cores of a 2.0 GHz Xeon host). "extracted" is the core with the detector and the four stages simulated from their extracted layout (capacitance only) and the buffer, the loop and the bias from their schematics; signoff's own table calls these rows schematic, because the netlist holds schematic blocks. "schematic" is every block from its schematic, from `signoff sim signoff/wairx.toml BENCH --corner CORNER --schematic` on the netlists of commit 09205fc, before the loop's power-down state was built; those runs put every bench at all five corners, and only the corners of the row are shown. They were not rerun, and the wake and start-up rows have no schematic figures, because their benches changed with the power-down state. "model" is the Verilog-A model with its parameters fitted at that corner on the extracted core. The flow's rows are read from the routed sequencer, and the sequencer's bench from its RTL. A blank is a corner that the row does not hold.
 
 | Row | Limit | View | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|---|
 | Bandwidth (-3 dB), detector output to buffer output, extracted | at least 3.0 GHz | schematic | 4.3 | 4.08 | 3.9 | 4.35 | 4.04 |  |
 | Bandwidth (-3 dB), detector output to buffer output, extracted | at least 3.0 GHz | extracted | 3.62 | 3.56 | 3.26 | 3.66 | 3.34 | met |
 | Output swing, single-ended, 5 Gb/s PRBS7 at -18 dBm | at least 400 mV | schematic | 391.5 | 423.5 | 188.1 | 526.1 | 235.2 |  |
-| Output swing, single-ended, 5 Gb/s PRBS7 at -18 dBm | at least 400 mV | extracted | 445.8 | 445.6 | 213.3 | 582.2 | 286.3 | pending |
-| Enable to an open eye with offset within 10% of swing | at most 100 ns | schematic | 19.32 | 24.14 | 49.54 | 15.31 | 20.91 |  |
-| Enable to an open eye with offset within 10% of swing | at most 100 ns | extracted | 23.55 | 25.38 | 100.4 | 15.74 | 45.74 | pending |
+| Output swing, single-ended, 5 Gb/s PRBS7 at -18 dBm | at least 400 mV | extracted | 445.8 | 445.7 | 213.6 | 582.4 | 286.3 | pending |
+| Enable to an open eye with offset within 10% of swing, from the power-down state | at most 100 ns | extracted | 24.55 | 29.98 | 100.17 | 17.74 | 45.74 | pending |
 | Output offset, 3 sigma under mismatch, loop closed, no trim (60 samples, 3 sigma) | at least -20 and at most 20 mV | schematic | -16.74 |  |  |  |  |  |
-| Output offset, 3 sigma under mismatch, loop closed, no trim (60 samples, 3 sigma) | at least -20 and at most 20 mV | extracted | 14.70 |  |  |  |  | met |
+| Output offset, 3 sigma under mismatch, loop closed, no trim (60 samples, 3 sigma) | at least -20 and at most 20 mV | extracted | 14.79 |  |  |  |  | met |
 | Active power including output current | at most 48 mW | schematic | 42.93 |  |  |  |  |  |
 | Active power including output current | at most 48 mW | extracted | 42.97 |  |  |  |  | met |
 | Power-down current | at most 5 uA | schematic |  |  |  |  | 1.81 |  |
-| Power-down current | at most 5 uA | extracted |  |  |  |  | 1.79 | met |
+| Power-down current | at most 5 uA | extracted |  |  |  |  | 1.80 | met |
 | Output SNR at 5 Gb/s PRBS7 and -18 dBm, model, noise estimated from .noise | at least 17 dB | model | 25.03 | 26.93 | 22.75 | 26.69 | 23.07 | met |
 | Open eye at 10 Gb/s, tt | at least 0 mV | schematic | -130.0 |  |  |  |  |  |
 | Open eye at 10 Gb/s, tt | at least 0 mV | extracted | -360.0 |  |  |  |  | stretch, missed |
@@ -44,14 +45,13 @@ The extracted and model figures come from the CI run of commit 09205fc (`.ci/run
 | Bit errors after wake, whole chain | at most 0 | schematic | 0 | 0 | 0 | 0 | 0 |  |
 | Bit errors after wake, whole chain | at most 0 | extracted | 0 | 0 | 0 | 0 | 0 | met |
 | Offset loop phase margin, fast pole | at least 60 deg | schematic | 73.32 | 67.72 | 81.81 | 62.83 | 79.91 |  |
-| Offset loop phase margin, fast pole | at least 60 deg | extracted | 73.47 | 67.80 | 81.88 | 63.02 | 80.02 | met |
+| Offset loop phase margin, fast pole | at least 60 deg | extracted | 73.48 | 67.81 | 81.89 | 63.04 | 80.03 | met |
 | Offset loop phase margin, slow pole | at least 60 deg | schematic | 82.72 | 79.74 | 86.76 | 77.29 | 86.00 |  |
-| Offset loop phase margin, slow pole | at least 60 deg | extracted | 82.81 | 79.81 | 86.81 | 77.45 | 86.06 | met |
+| Offset loop phase margin, slow pole | at least 60 deg | extracted | 82.82 | 79.82 | 86.82 | 77.45 | 86.07 | met |
 | Offset loop slow pole | at most 450 kHz | schematic | 21.36 | 17.87 | 17.51 | 26.48 | 25.99 |  |
-| Offset loop slow pole | at most 450 kHz | extracted | 21.36 | 17.87 | 17.51 | 26.48 | 25.99 | met |
-| Bias start-up after a supply ramp, every line within 5% | at most 100 ns | schematic | 21.25 | 20.01 | 20.73 | 19.32 | 21.16 |  |
-| Bias start-up after a supply ramp, every line within 5% | at most 100 ns | extracted | 21.29 | 19.85 | 20.73 | 19.32 | 21.16 | met |
-| Model output swing against the transistors | at least -1 and at most 1 dB | model | -0.596 | -0.27 | -0.419 | -0.72 | -0.769 | met |
+| Offset loop slow pole | at most 450 kHz | extracted | 21.34 | 17.86 | 17.50 | 26.47 | 25.99 | met |
+| Bias start-up after a supply ramp and after a sleep, VBN, VBP and a tail current within 5% of their operating point | at most 100 ns | extracted | 22.78 | 23.86 | 25.84 | 19.81 | 22.11 | met |
+| Model output swing against the transistors | at least -1 and at most 1 dB | model | -0.595 | -0.270 | -0.415 | -0.721 | -0.769 | met |
 | Sequencer self-checking bench | at most 0 | RTL | 0 |  |  |  |  | met |
 | Sequencer reset test in Icarus, unknown outputs | at most 0 | RTL | 0 |  |  |  |  | met |
 | Sequencer setup slack, worst of slow and fast | at least 0 ns | routed netlist | 0.311 |  |  |  |  | met |
@@ -98,7 +98,7 @@ Fitted parameters and figures of the same CI run, one column a corner:
 | Detector step (mV) | 74.6 | 86.9 | 71.4 | 74.4 | 60.3 |
 | Detector pole (GHz) | 0.85 | 0.74 | 0.75 | 0.93 | 0.94 |
 | a2, step over delivered mean square (1/V) | 89.1 | 106.1 | 85.2 | 89.5 | 71.5 |
-| gain1, gain / limit (mV) | 1.65 / 625 | 1.65 / 545 | 1.36 / 505 | 1.79 / 740 | 1.54 / 693 |
+| gain1, gain / limit (mV) | 1.65 / 625 | 1.65 / 545 | 1.36 / 505 | 1.79 / 738 | 1.54 / 692 |
 | gain2, gain / limit (mV) | 2.06 / 714 | 2.17 / 698 | 1.89 / 700 | 2.18 / 724 | 1.88 / 710 |
 | gain3, gain / limit (mV) | 2.16 / 723 | 2.28 / 681 | 1.93 / 686 | 2.29 / 735 | 1.95 / 726 |
 | gain4, gain / limit (mV) | 2.29 / 729 | 2.39 / 651 | 2.02 / 709 | 2.47 / 730 | 2.08 / 754 |
@@ -107,27 +107,27 @@ Fitted parameters and figures of the same CI run, one column a corner:
 | Buffer pole (GHz) | 17.0 | 16.1 | 16.7 | 17.3 | 18.3 |
 | Bandwidth, transistors / fitted (GHz) | 3.65 / 3.57 | 3.59 / 3.59 | 3.27 / 3.20 | 3.71 / 3.63 | 3.36 / 3.27 |
 | Loop gain, gain4 to gain1 | 16.5 | 21.9 | 12.5 | 21.0 | 11.8 |
-| Filter pole, fast / slow (kHz) | 91.5 / 21.3 | 76.4 / 17.9 | 74.9 / 17.5 | 113.7 / 26.4 | 111.5 / 26.0 |
-| Sense pole (MHz) | 50.6 | 47.3 | 45.7 | 55.8 | 54.4 |
+| Filter pole, fast / slow (kHz) | 91.5 / 21.3 | 76.3 / 17.9 | 74.8 / 17.5 | 113.6 / 26.4 | 111.5 / 26.0 |
+| Sense pole (MHz) | 50.6 | 47.3 | 45.7 | 55.8 | 54.3 |
 | Noise at the detector output (nV/rtHz, white equivalent) | 26.9 | 25.7 | 29.9 | 25.8 | 26.7 |
 | sigma_int, integrated (mV rms) | 1.64 | 1.70 | 1.74 | 1.55 | 1.54 |
-| Swing per pin, transistors / model (mV) | 447.9 / 418.2 | 437.9 / 424.5 | 219.1 / 208.8 | 580.3 / 534.1 | 290.1 / 265.5 |
+| Swing per pin, transistors / model (mV) | 447.9 / 418.2 | 437.9 / 424.5 | 219.0 / 208.8 | 580.4 / 534.1 | 290.1 / 265.5 |
 | swing_error_db (dB) | -0.60 | -0.27 | -0.42 | -0.72 | -0.77 |
 | snr_db (dB) | 25.0 | 26.9 | 22.8 | 26.7 | 23.1 |
 | SNR over the whole waveform (dB) | 23.8 | 24.7 | 22.2 | 24.4 | 22.3 |
 | Q with interference, eye_q_db (dB) | 11.1 | 13.8 | 8.0 | 13.6 | 9.0 |
 | Error budget margin (dB) | 0.78 | 0.82 | 0.74 | 0.80 | 0.72 |
-| CPU, detector / short run (min) | 0.38 / 2.17 | 0.58 / 2.28 | 0.50 / 1.82 | 0.43 / 1.58 | 0.43 / 1.67 |
+| CPU, detector / short run (min) | 1.05 / 4.43 | 1.40 / 4.92 | 1.08 / 4.87 | 1.18 / 4.58 | 1.12 / 4.58 |
 
 The model's swing is 0.3 to 0.8 dB below the transistors' at every corner. Its long runs reach the transistors' levels within a few percent, but its isolated bits are smaller, because the stages' large-signal edges are faster than a section fitted to the small-signal magnitude. The Q with the interference counted, 8.0 to 13.8 dB, is printed beside the SNR; the interference is judged on the transistors by the chain's eye and error rows.
 
-The model's fault moves the model as it moves the transistors. With the feedback pair 80 um wide, the model bench at tt (`signoff sim signoff/wairx.toml model --corner tt` in a scratch copy with the patch applied, on the netlists of commit f96a714) fitted a loop gain of 32.7 against 16.5, gain1's gain fell from 1.65 to 1.56 and the chain's bandwidth from 3.65 to 2.98 GHz, and snr_db fell from 25.1 to 19.6 dB; the transistors' short-run swing fell from 447.9 to 388.8 mV and the model followed it within 0.49 dB. In CI the fault fails the bandwidth row, an AC bench, since the model bench's transistor runs alone cost 11.8 CPU-minutes over the five corners of the CI run (their printed figures).
+The model's fault moves the model as it moves the transistors. With the feedback pair 80 um wide, the model bench at tt (`signoff sim signoff/wairx.toml model --corner tt` in a scratch copy with the patch applied, on the netlists of commit f96a714) fitted a loop gain of 32.7 against 16.5, gain1's gain fell from 1.65 to 1.56 and the chain's bandwidth from 3.65 to 2.98 GHz, and snr_db fell from 25.1 to 19.6 dB; the transistors' short-run swing fell from 447.9 to 388.8 mV and the model followed it within 0.49 dB. In CI the fault fails the bandwidth row, an AC bench, since the model bench's transistor runs alone cost 29.2 CPU-minutes over the five corners of the CI run (their printed figures, on the slower host of that run).
 
 The error budget (`make budget`, equation 3 of the reference paper, Section II) takes sigma_int and a2 from the model bench at tt: 1.64 mV rms and 89.1 per volt. With the paper's LNA ahead (25 dB, a noise figure of 10 dB, -43 dBm into it for -18 dBm at the balun) the equivalent noise figure is 16.18 dB, the output SNR 17.81 dB, the sensitivity -43.78 dBm and the input margin 0.78 dB (0.72 to 0.82 dB over the corners).
 
 ## Plots
 
-The plots below were drawn by `doc/plots.tcl` from the CI run of commit 09205fc, whose sign-off folder is `build/signoff/wairx`, the name in each title beside the view. `make datasheet-plots PLOT_RUN=FOLDER` redraws them from a sign-off run folder; it needs gnuplot (Debian's gnuplot-nox).
+The plots below were drawn by `doc/plots.tcl` from the CI run of commit f04505d, whose sign-off folder is `build/signoff/wairx`, the name in each title beside the view. `make datasheet-plots PLOT_RUN=FOLDER` redraws them from a sign-off run folder; it needs gnuplot (Debian's gnuplot-nox).
 
 ![Eye at tt](eye_tt.png)
 
@@ -156,7 +156,15 @@ The drawn cells against their schematics, each at its corner (`signoff run signo
 | gain3 gain-bandwidth, schematic / extracted (GHz) | 12.28 / 11.72 | 12.01 / 11.50 | 9.86 / 9.40 | 13.74 / 13.12 | 11.53 / 10.97 |
 | gain4 gain-bandwidth, schematic / extracted (GHz) | 12.94 / 12.16 | 11.75 / 11.05 | 10.68 / 10.00 | 14.77 / 13.94 | 13.54 / 12.72 |
 
-The extracted RF units have less gate resistance than the schematic's, so the step rises by 39 to 41%, and the drawn stages keep 93.7 to 95.8% of their schematic gain-bandwidth at ss_hot. This is why the extracted chain swings more than the schematic one in the table above, and why its bandwidth is lower.
+The extracted RF units keep the kit's gate resistance, but the extraction takes the model's overlap and fringe capacitance from behind it (pre_layout=0) and puts the gate nets' wiring capacitance in front of it. The input's real part falls to about 0.6 of the schematic's, the balun delivers 16 to 17% more gate swing for the same power, and the step rises by 38 to 41%. With the 28 RF units at pre_layout=1 the step returns to within 1% of the schematic's at every corner (`make bracket`), and that end is the likelier one, since Magic's extraction holds little of the capacitance along the gate fingers. The drawn stages keep 93.7 to 95.8% of their schematic gain-bandwidth at ss_hot. This is why the extracted chain swings more than the schematic one in the table above, and why its bandwidth is lower.
+
+| Detector bracket, `design/det.sp` | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Step S, schematic / extracted / RF units at pre_layout=1 (mV) | 51.9 / 72.1 / 52.0 | 63.3 / 88.5 / 63.4 | 51.7 / 71.2 / 52.2 | 49.8 / 70.4 / 49.6 | 40.0 / 55.6 / 40.1 |
+| S k, the same three (mV) | 35.6 / 46.0 / 30.4 | 40.0 / 51.6 / 33.6 | 33.3 / 41.9 / 28.0 | 35.5 / 47.7 / 30.8 | 28.9 / 37.6 / 24.9 |
+| Chain swing per pin, extracted / RF units at pre_layout=1 (mV) | 445.8 / 339.2 | | 213.6 / 157.5 | | |
+
+The chain's swing at the bracket's low end comes from `make bracket-chain` at tt and ss_hot, design runs outside CI on the netlists of commit adbb0f9, beside `signoff sim signoff/wairx.toml chain` on the same netlists. At that end the swing row would be missed at tt as well, and the wake at tt reads 107.0 ns. `doc/design_benches.md` (Detector bracket) has every figure.
 
 Mismatch, output offset as 3 sigma about the mean (`make mismatch`, `bench/offset.sp`, schematic unless named):
 
@@ -180,8 +188,8 @@ The fast phase margin falls below 60 degrees where 1.32 V meets -40 C, because t
 
 `signoff/pending` lists what is not met, with its best figure and reason, and CI prints it:
 
-- **Swing** (213.3 and 286.3 mV at ss_hot and ff_hot against 400 mV, met at tt, ss_cold and ff_cold). At the hot corners the chain does not limit: the four stages give A of 10.0 and 11.8 there against 16.8 to 22.5 elsewhere, because every tail current is fixed by IBIAS and gm falls with temperature. A stage bias that held gm R over temperature is the lever left. Three recorded attempts.
-- **Wake** (100.4 ns at ss_hot against 100 ns). The 32-bit windows stand 8 to 10% off centre to the end of the run, from the intersymbol interference of the drawn detector's slower step. Three recorded attempts.
+- **Swing** (213.6 and 286.3 mV at ss_hot and ff_hot against 400 mV, met at tt, ss_cold and ff_cold on the plain extraction; 339.2 mV at tt with the detector's RF units at pre_layout=1). At the hot corners the chain does not limit: the four stages give A of 10.0 and 11.8 there against 16.8 to 22.5 elsewhere, because every tail current is fixed by IBIAS and gm falls with temperature. A stage bias that held gm R over temperature is the lever left. Three recorded attempts.
+- **Wake** (100.17 ns at ss_hot against 100 ns, from the power-down state). The 32-bit windows stand 8 to 10% off centre to the end of the run, from the intersymbol interference of the detector's step, which a chain that does not limit carries to the pins. Three recorded attempts from the earlier warm start; it waits for the gain to be held over corners.
 - **gain4's own row** (10.00 GHz at ss_hot against 10.15, 93.7% of its schematic figure where the row guards 95%). The finger-by-finger simulation and the output wiring cost it against a node that the buffer's input dominates; the chain's bandwidth row is met. Three recorded attempts.
 - **Crossings**: the fast phase margin at ss_cold_hv and ff_wcs, and the bandwidth row at ss_bcs (above), not mended.
 

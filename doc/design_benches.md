@@ -58,7 +58,16 @@ The low end is the likelier one physically. The overlap and fringe capacitance l
 
 At the low end k falls by a further 0.05, so S k is 13 to 16% below the schematic's, and S times the pole 15 to 16%. The runs do not separate the overlap that pre_layout=1 also restores on TAP from the slower build-up of the gate swing behind the larger capacitance. k here lies about 0.02 below the `bench/det_step.sp` figures above at pre_layout=0 with the same step, because gain1 and gain2 are drawn here and schematic there.
 
-The chain runs at the low end from `design/bracket_chain.toml`, the chain bench of `signoff/wairx.toml` with this netlist for the detector, one corner a call (`make bracket-chain CORNER=tt`). Its swing at each corner is recorded apart from this table.
+The chain runs at the low end from `design/bracket_chain.toml`, the chain bench of `signoff/wairx.toml` with this netlist for the detector, one corner a call (`make bracket-chain CORNER=tt`). We ran it at tt and ss_hot on the netlists of commit adbb0f9, beside the same chain on the plain extraction (`signoff sim signoff/wairx.toml chain --corner CORNER`), each with the loop's defined power-down state:
+
+| Chain figure, plain extraction / RF units at pre_layout=1 | tt | ss_hot |
+|---|---|---|
+| Swing per pin (mV) | 445.8 / 339.2 | 213.6 / 157.5 |
+| Wake (ns) | 24.6 / 107.0 | 100.2 / 100.2 |
+| Bit errors after EN + 100 ns | 0 / 0 | 0 / 0 |
+| Delivered power (dBm) | -18.10 / -18.03 | -18.12 / -18.02 |
+
+At the likelier end the swing falls by 24 to 26%, less than S k does in `design/det.sp` (33 to 34%). The swing row would then be missed at tt as well, and the wake at tt reads 107.0 ns, past the row as at ss_hot; we have not taken that run's windows apart. The gain redesign therefore sizes the product on the schematic's step.
 
 ## Gain product
 
@@ -164,6 +173,20 @@ The wake bench drives gain1 from a stand-in of the detector (a 52 mV step throug
 | Worst window after the switch (% of swing) | -4.2 | -5.9 | -3.3 | -5.1 | -2.6 |
 
 The plan's budget is 5%; ss_cold (5.9%) and ff_cold (5.1%) miss it, where T and the fast crossover are highest. The correction that a run of seven ones makes is the run's length over twice the closed loop's time constant, so a lower crossover would cut this residue and slow the settling from the empty filter, which the chain's wake also needs. The chain's wake row is met at every corner with this residue (49 to 81 ns, `signoff run`). In the chain's waveform at tt and ss_cold (the sign-off runs, read by a scratch script that is not committed, with both loads) the 32-bit windows at one phase of the PRBS period stand 10 to 14% off centre, both just after FAST falls and one period later; the cause is taken to be intersymbol interference, through which a window's share of ones moves its mean, and it was not isolated. The eye measure's wake therefore moves in steps of one PRBS period (25.4 ns): it read 56 ns at tt with the 1.2 kohm load and 81 ns with this one.
+
+## Power-down state (`design/loop_sleep.sp`)
+
+The deck runs the amplifier, the offset loop and the bias with the detector's stand-in: BIAS_ON and FAST rise together as the sequencer drives them, the loop centres for 98 ns, the part sleeps 12 ns and wakes again, and FAST falls 48 ns after each wake. It prints the state at the end of the sleep and the wake from BIAS_ON, by the chain's rule (every bit right and every 32-bit window within 10% of its swing). Runs: `signoff sim design/loop.toml loop_sleep --corner CORNER` on the schematic, with the loop and bias of commit adbb0f9.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Filter, difference (mV) | 0.002 | 0.083 | 0.228 | 0.000 | 0.000 |
+| Filter, common mode (mV) | 1.1 | 2.1 | 3.5 | 0.3 | 0.9 |
+| VBN (mV) | -0.8 | -1.6 | -2.6 | -0.1 | -0.7 |
+| VBP below VDD (mV) | 0.1 | -0.1 | 0.2 | 0.0 | 0.1 |
+| Wake from BIAS_ON (ns) | 13.3 | 18.9 | 26.7 | 7.3 | 14.9 |
+
+Before the power-down state was built, the same deck at tt left 2.83 mV on the filter and its common mode at 1.14 V after the sleep, and woke in 23.7 ns from that warm state. A sleep of 2 us on that netlist did not finish within signoff's 30-minute limit, because the data keeps running through the sleep, and was not repeated. The chain at every corner with this state is in `doc/failures.md` (power-down state) and in the README's results.
 
 ## Mismatch (`make mismatch`, `bench/offset.sp`)
 

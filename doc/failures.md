@@ -7,7 +7,7 @@ Each entry is a failure met while building the chain, with its cause and the fix
 Figures in this section come from `signoff sim` of the bench named on the extracted cells (the layout keys of `signoff/wairx.toml`, netlists of `signoff extract`) at the corner named, in the work tree or in a scratch copy of it as stated, unless an entry says schematic.
 
 - **The first drawn stages put the bandwidth row at 2.39 GHz at ff_hot**, against 3.04 GHz on the schematic of the same netlists (`bench/bandwidth.sp`). Two causes, taken apart on copies of the extracted netlists with chosen capacitors moved onto VDD and VSS: the devices are simulated finger by finger, which cost about 5% with no wiring at all (2.88 GHz), and the wiring cost the rest, about equally on the inputs and the outputs. The largest single terms were each stage's output-to-tail coupling (22.9 fF a side in gain4), where drain and source strips of the pair ran side by side on Metal1 and Metal2 under tracks that crossed every strip, and the antiphase input-to-output coupling, which the stage gain multiplies. Fixed over bandwidth, attempts 1 to 3 below.
-- **The detector's step rose from 51.9 to 72.2 mV at tt on the first extraction, and k fell from 0.69 to 0.59** (`design/det.sp` in a scratch configuration with the detector's layout key). The extracted RF units carry rfmode=1 and are simulated finger by finger, with less gate resistance than the schematic's instances, so the balun delivers a larger gate swing for the same -18 dBm (107 against 92 mV, input resistance 11 against 20 ohm). That part is kept: S k, the figure the chain follows, rose. The fall of k came from the wiring on TAP and TAPREF (84 and 79 fF), where each unit's drain and source strips ran on Metal1 and Metal2 over the whole finger beside each other; it cost the wake row at ss_hot (wake, attempt 3).
+- **The detector's step rose from 51.9 to 72.2 mV at tt on the first extraction, and k fell from 0.69 to 0.59** (`design/det.sp` in a scratch configuration with the detector's layout key). The extracted RF units carry rfmode=1 and keep the kit's gate resistance, but the extraction's pre_layout=0 takes the model's overlap and fringe capacitance from behind that resistance while Magic's capacitance sits in front of it, so the input's real part halves and the balun delivers a larger gate swing for the same -18 dBm (107 against 92 mV, input resistance 11 against 20 ohm). That part was kept as the extracted figure. With the RF units at pre_layout=1 the step returns to the schematic's, and that end is the likelier one (`doc/design_benches.md`, Detector bracket; power-down state and bracket, below). The fall of k came from the wiring on TAP and TAPREF (84 and 79 fF), where each unit's drain and source strips ran on Metal1 and Metal2 over the whole finger beside each other; it cost the wake row at ss_hot (wake, attempt 3).
 
 - **Magic exits with status 0 after an error in its script**, so a broken `layout/wairx_gain.tcl` left the previous GDS in place and make carried on with it. Fix: make deletes Magic's output before the run and fails when the log holds an error line.
 - **The chain's trapezoidal rule stalled at its first femtoseconds on the extracted core** ("timestep too small", trouble at the VDD source's branch) at tt, ss_cold, ff_cold, ff_hot and at 10 Gb/s, and not at ss_hot. Replacing any one drawn cell by its schematic let it start, so no single cell was at fault. `option rshunt=1e12` (1 pA/V from every node to ground) let every corner start on one set of netlists but not on the next (tt, ff_cold and 10 Gb/s failed again after the detector's strips changed). Fix: the bench feeds VDD through 10 mohm, 0.3 mV at 30 mA, so that no ideal source sits straight on the core's capacitance; the first 3 ns of the three failing decks then ran (ngspice in a scratch folder), and the whole sign-off run after it. rshunt stays.
@@ -15,6 +15,20 @@ Figures in this section come from `signoff sim` of the bench named on the extrac
 - **The planted circuit fault of the plan no longer fails the bandwidth row.** Without the loop's gate capacitors XCGP and XCGN the row fell from 3.05 to 2.83 GHz at ff_hot on the schematic of the earlier stages, but it reads 3.15 GHz at ff_hot and 3.16 at ss_hot on the drawn core with the stages of bandwidth, attempt 3. The fault was dropped, since a design is not made weaker to catch it. A second candidate, the line servo's input pair with its gates swapped in the bias, fails the start-up row (259 ns at tt and ss_cold against 100), but that row reruns a 3 CPU-minute bench at five corners; a third, the buffer's outer devices at 0.26 um, left the bandwidth row at 3.15 GHz. The circuit fault is the offset loop's filter capacitor with a digit dropped from its length (a tenth of its area), which fails loop_pm_fast at every corner run (18.7, 2.8 and 40.1 degrees at tt, ff_cold and ss_hot; `bench/loop.sp`, extracted core), a bench of about 16 s a corner.
 - **gain4's gain-bandwidth on its drawn cell is 93.7% of the schematic's at ss_hot**, against the 95% that its configuration's row guards. Recorded as gain4_gbw, attempts 1 to 3 below.
 - **The pair strips are contacted over 30% of a 10 um finger** to keep drain and source metal short (`layout/wairx_gain.tcl`), and the extraction holds no resistance, so the silicided diffusion's drop to the contacts is not simulated. A hand estimate at 7 ohm per square puts it near 10 mV at the far end of a gain4 finger, a few percent of gm. At 50% coverage gain4's row read 92.9% instead of 93.7% and the bandwidth row about 1% lower. Open: the loss is not in any simulated figure.
+
+## Power-down state, cost gate and detector bracket
+
+Figures in this section come from `signoff sim` of the bench named on the extracted core (`signoff/wairx.toml`) at the corner named, on the netlists of commit adbb0f9 in the work tree, or from `signoff sim design/loop.toml loop_sleep` (schematic stages, detector stand-in) where an entry names that deck.
+
+- **The wake row was measured from a warm state.** The chain sleeps 12 ns between its calibration and the measured wake. The loop's 10 pF filter held its charge through the sleep (it discharges through 2 x 367 kohm, about 7 us differential, and its common mode falls toward gain4's clamped outputs over about 150 ns), so the second wake started from the centring of the first. A part that slept for microseconds would wake from another state, one that no bench had run. Fix: in power-down the filter is cleared by a transmission gate across its plates and both plates are held at VSS, which is where gain4's output clamps would leave them after a long sleep (`ip/wairx_dcoc.spice`, power-down state). The chain deck prints the state at the end of the sleep (filter difference and common mode, VBN, VBP), and `meas/eye.tcl` refuses the figures unless the difference is within 0.5 mV, the common mode and VBN within 10 mV of VSS, and VBP within 10 mV of VDD. Reached at every corner: at most 0.09 mV, 3.8 mV, 1.8 mV and 0.2 mV. From that state the wake reads 24.6, 30.0, 100.2, 17.7 and 45.7 ns at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 23.6, 25.4, 100.4, 15.7 and 45.7 ns from the warm state, so no corner that met the row from the warm state misses it now. Bit errors after EN + 100 ns stay 0 and the swing moved by less than 0.2% at every corner.
+- **VBN was still at 173 to 177 mV after the 12 ns sleep at ss_cold and ss_hot**, and VBP 12.8 mV below VDD at ss_hot (`design/loop_sleep.sp`), because a 1 um NMOS discharged the 9 pF of tail gates on VBN and a 1 um PMOS pulled VBP up. Fix: 8 um on VBN and 4 um on VBP; VBN then reads -1.6 and -2.6 mV and VBP is within 0.2 mV of VDD at both corners. In operation both devices are off with the line's voltage across them, a few tens of nA at ff_hot against 250 uA in the line.
+- **The filter's clear left 0.44 mV at ss_hot** with a 4 um NMOS in the transmission gate (`design/loop_sleep.sp`), close to the 0.5 mV that the post script allows. Fix: 8 um, 0.23 mV in that deck and 0.09 mV in the chain.
+- **Holding the plates at VDD instead was tried and not kept.** gain4's outputs are clamped to VSS in power-down, so a hold at VDD drives 1.32 V across the filter's 367 kohm a side (7 uA at ff_hot, past the power-down row) unless a switch opens the filter from gain4, and the sense pair starts in triode with its gates at VDD. With that switch the wake at tt was 14.9 ns against 13.3 ns for the hold at VSS (`design/loop_sleep.sp`, scratch configuration with each variant of the loop).
+- **The start-up bench judged each line against its own final value**, so a bias core stuck at zero would have read as settled. Fix: a second bias block, on a steady supply and always on, gives each line's operating point, and a 10 um tail finger on each VBN line gives one tail current; `bench/startup.sp` judges VBN, VBP's gate drive and the tail current against them within 5%, from a dead supply and again after a run and a sleep. At tt it reads 22.8 ns after the supply ramp and 22.7 ns after the sleep, the lines and the tail current equal to the reference within 0.01%.
+- **The start-up bench's first timeline cost 22 CPU-minutes at ss_cold and had not ended**, with a 200 ns sleep. The sleeping core took about five iterations a time point there (76.7 thousand iterations for 19.4 thousand points in 300 ns, against 25.5 thousand for 10.0 thousand in the first 160 ns). Fix: a 40 ns sleep; the lines are held in power-down, so a longer sleep reaches no other state. 53.3 thousand iterations at ss_cold and 51.5 thousand at tt.
+- **`meas/eye.tcl` accepted "nan" as an option value**, because Tcl's `string is double` takes it. Fix: options are read with the same number test as the waveform's fields (test eye-sleep-garbled).
+- **CI gated its cost in CPU-minutes**, and on another host of the same kind it used 348.5 CPU-minutes against its 200-minute gate with no change of design. Fix: every transient run prints ngspice's counts (`rusage all`), and `.ci/run` sums each run's transient iterations times its circuit equations (`meas/cost.tcl`) against a fixed ceiling, failing on a run whose counts cannot be read. It still prints the CPU and wall time.
+- **The extracted detector's step stood at the optimistic end.** The plain extraction gives a step 38 to 41% above the schematic's, and with the RF units at pre_layout=1 it returns to within 1% of it (`make bracket`, `doc/design_benches.md`). At that end the chain's swing is 339.2 mV at tt and 157.5 mV at ss_hot, against 445.8 and 213.6 mV on the plain extraction, and the wake at tt reads 107.0 ns (`make bracket-chain`, design runs outside CI on the netlists of commit adbb0f9). The swing row is therefore missed at tt too at the likelier end. This is the gain redesign's case, which sizes the product on the schematic's step.
 
 ## The model
 
