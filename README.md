@@ -115,9 +115,9 @@ CI runs `.ci/run`: it installs Tcl, make and patch, builds the sequencer, the mo
 | `rtl/` | the sequencer and its d_cosim shell |
 | `flow/` | the sequencer's configuration of the stock OpenROAD flow, its constraints, the script that reads its figures, and the generator of its gate-level SPICE for the power-down bench |
 | `bench/` | the ngspice decks that signoff runs |
-| `design/` | block design benches, not locked rows |
+| `design/` | block design benches, not locked rows, and the detector bracket's configurations and netlist script |
 | `model/` | the Verilog-A model, its bench (Tcl) and the bench's decks |
-| `meas/`, `budget/` | the chain's eye measurement and the error budget (Tcl) |
+| `meas/`, `budget/` | the chain's eye measurement, the sum of the sign-off's ngspice counts that CI gates, and the error budget (Tcl) |
 | `tests/` | tests of both, the sequencer testbench, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the chain's configuration, one configuration of kind analog for each drawn cell (their corners in `signoff/analog/`), the locked limits and the pending list |
 | `doc/` | datasheet and its plot script, review table, failure notes, design bench figures, layout plots |

@@ -186,6 +186,8 @@ The deck runs the amplifier, the offset loop and the bias with the detector's st
 | VBP below VDD (mV) | 0.1 | -0.1 | 0.2 | 0.0 | 0.1 |
 | Wake from BIAS_ON (ns) | 13.3 | 18.9 | 26.7 | 7.3 | 14.9 |
 
+The start-up bench (`bench/startup.sp`, a locked row) judges VBN, VBP and one tail finger's current. The detector's own lines inside its drawn cell, VGATE and VCAS, are pulled to VSS in power-down by their own devices, and neither bench prints or judges them.
+
 Before the power-down state was built, the same deck at tt left 2.83 mV on the filter and its common mode at 1.14 V after the sleep, and woke in 23.7 ns from that warm state. A sleep of 2 us on that netlist did not finish within signoff's 30-minute limit, because the data keeps running through the sleep, and was not repeated. The chain at every corner with this state is in `doc/failures.md` (power-down state) and in the README's results.
 
 ## Mismatch (`make mismatch`, `bench/offset.sp`)
