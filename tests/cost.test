@@ -59,7 +59,7 @@ test cost-real-log {an ngspice log of two transient runs in one circuit} -body {
     set folder [configuration rc]
     file mkdir [file join $folder spec rc tt]
     file copy [file join $::cases rc.sp] [file join $folder spec rc tt run.sp]
-    file copy [file join $::cases rc.log] [file join $folder spec rc tt run.log]
+    file copy [file join $::cases rc_rusage.txt] [file join $folder spec rc tt run.log]
     lassign [cost::survey [list $folder]] rows problems
     list $rows $problems
 } -result {{{rc rc tt 10136 4 40544}} {}}
