@@ -24,8 +24,9 @@ Figures in this section come from `signoff sim` of the bench named on the extrac
 - **VBN was still at 173 to 177 mV after the 12 ns sleep at ss_cold and ss_hot**, and VBP 12.8 mV below VDD at ss_hot (`design/loop_sleep.sp`), because a 1 um NMOS discharged the 9 pF of tail gates on VBN and a 1 um PMOS pulled VBP up. Fix: 8 um on VBN and 4 um on VBP; VBN then reads -1.6 and -2.6 mV and VBP is within 0.2 mV of VDD at both corners. In operation both devices are off with the line's voltage across them, a few tens of nA at ff_hot against 250 uA in the line.
 - **The filter's clear left 0.44 mV at ss_hot** with a 4 um NMOS in the transmission gate (`design/loop_sleep.sp`), close to the 0.5 mV that the post script allows. Fix: 8 um, 0.23 mV in that deck and 0.09 mV in the chain.
 - **Holding the plates at VDD instead was tried and not kept.** gain4's outputs are clamped to VSS in power-down, so a hold at VDD drives 1.32 V across the filter's 367 kohm a side (7 uA at ff_hot, past the power-down row) unless a switch opens the filter from gain4, and the sense pair starts in triode with its gates at VDD. With that switch the wake at tt was 14.9 ns against 13.3 ns for the hold at VSS (`design/loop_sleep.sp`, scratch configuration with each variant of the loop).
-- **The start-up bench judged each line against its own final value**, so a bias core stuck at zero would have read as settled. Fix: a second bias block, on a steady supply and always on, gives each line's operating point, and a 10 um tail finger on each VBN line gives one tail current; `bench/startup.sp` judges VBN, VBP's gate drive and the tail current against them within 5%, from a dead supply and again after a run and a sleep. At tt it reads 22.8 ns after the supply ramp and 22.7 ns after the sleep, the lines and the tail current equal to the reference within 0.01%.
-- **The start-up bench's first timeline cost 22 CPU-minutes at ss_cold and had not ended**, with a 200 ns sleep. The sleeping core took about five iterations a time point there (76.7 thousand iterations for 19.4 thousand points in 300 ns, against 25.5 thousand for 10.0 thousand in the first 160 ns). Fix: a 40 ns sleep; the lines are held in power-down, so a longer sleep reaches no other state. 53.3 thousand iterations at ss_cold and 51.5 thousand at tt.
+- **The start-up bench judged each line against its own final value**, so a bias core stuck at zero would have read as settled. Fix: a second bias block, on a steady supply and always on, gives each line's operating point, and a 10 um tail finger on each VBN line gives one tail current; `bench/startup.sp` judges VBN, VBP's gate drive and the tail current against them within 5%, from a dead supply and again after a run and a sleep. In the CI run of commit f04505d it reads 22.8 ns after the supply ramp and 22.7 ns after the sleep at tt (19.8 to 25.8 ns over the corners), the lines and the tail current equal to the reference within 0.01% at the end of the run.
+- **The start-up bench's first timeline cost 22 CPU-minutes at ss_cold and had not ended**, with a 200 ns sleep. The sleeping core took about five iterations a time point there (76.7 thousand iterations for 19.4 thousand points in 300 ns, against 25.5 thousand for 10.0 thousand in the first 160 ns). Fix: a 40 ns sleep; the lines are held in power-down, so a longer sleep reaches no other state. 53.3 thousand iterations at ss_cold and 51.5 thousand at tt (the CI run of commit f04505d).
+- **The datasheet's plot script refused the chain runs** once `chain.par` carried the power-down state after `t_start`, because it read the file as `t_start` alone. Fix: `doc/plots.tcl` takes the line as options that include `t_start` (test plots-chain-state); the plots were redrawn from the CI run of commit f04505d.
 - **`meas/eye.tcl` accepted "nan" as an option value**, because Tcl's `string is double` takes it. Fix: options are read with the same number test as the waveform's fields (test eye-sleep-garbled).
 - **CI gated its cost in CPU-minutes**, and on another host of the same kind it used 348.5 CPU-minutes against its 200-minute gate with no change of design. Fix: every transient run prints ngspice's counts (`rusage all`), and `.ci/run` sums each run's transient iterations times its circuit equations (`meas/cost.tcl`) against a fixed ceiling, failing on a run whose counts cannot be read. It still prints the CPU and wall time.
 - **The extracted detector's step stood at the optimistic end.** The plain extraction gives a step 38 to 41% above the schematic's, and with the RF units at pre_layout=1 it returns to within 1% of it (`make bracket`, `doc/design_benches.md`). At that end the chain's swing is 339.2 mV at tt and 157.5 mV at ss_hot, against 445.8 and 213.6 mV on the plain extraction, and the wake at tt reads 107.0 ns (`make bracket-chain`, design runs outside CI on the netlists of commit adbb0f9). The swing row is therefore missed at tt too at the likelier end. This is the gain redesign's case, which sizes the product on the schematic's step.
