@@ -15,11 +15,19 @@ VCLK clkin 0 pulse(0 {vdd} 0.7n 60p 60p 1.94n {period})
 RCLK clkin clk 50
 VEN enin 0 pwl(0 0 2n 0 2.06n {vdd})
 REN enin en 50
-RH4 0 hold4 1k
-RH3 vdd hold3 1k
-RH2 vdd hold2 1k
-RH1 0 hold1 1k
-RH0 0 hold0 1k
+
+* HOLD PINS FROM HOLD_CODE
+.func hold_bit(b) {floor(hold_code/pow(2, b)) - 2*floor(hold_code/pow(2, b + 1))}
+VH4 hold4_in 0 {vdd*hold_bit(4)}
+VH3 hold3_in 0 {vdd*hold_bit(3)}
+VH2 hold2_in 0 {vdd*hold_bit(2)}
+VH1 hold1_in 0 {vdd*hold_bit(1)}
+VH0 hold0_in 0 {vdd*hold_bit(0)}
+RH4 hold4_in hold4 1k
+RH3 hold3_in hold3 1k
+RH2 hold2_in hold2 1k
+RH1 hold1_in hold1 1k
+RH0 hold0_in hold0 1k
 
 * CLOCK GATE AND OUTPUT BUFFERS AS IN THE CORE
 XCLKGATE clkg clk en vdd 0 sg13g2_nand2_1

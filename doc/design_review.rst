@@ -446,3 +446,9 @@ and name their run.
        and wall time are printed, not gated.
      - ``meas/cost.tcl`` in every CI run (tests ``tests/cost.test``);
        README (Use).
+   * - E6
+     - From power-up with EN low, the co-simulated sequencer of the top
+       level never sees its clear, so FAST and READY stay unknown.
+     - low
+     - The d_cosim shell takes EN's level from always_comb.
+     - Rows seq_first_hold and seq_first_ready (``bench/seq_wake.sp``).

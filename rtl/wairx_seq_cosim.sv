@@ -17,7 +17,15 @@ module wairx_seq_cosim (
     // d_cosim passes each input change through an unknown value, which Verilog
     // counts as two rising edges. Only a settled 1 counts as high here.
     wire clk_level = (clk === 1'b1);
-    wire en_level  = (en === 1'b1);
+
+    // EN's level comes from always_comb, not a continuous assignment, because
+    // always_comb runs once at time zero after the sequencer's processes have
+    // started. An EN that is low from power-up then still gives the
+    // synchroniser's clear its edge, as the flops' level clear does on chip.
+    logic en_level;
+
+    always_comb en_level = (en === 1'b1);
+
     wire [4:0] hold_level = {hold4 === 1'b1, hold3 === 1'b1, hold2 === 1'b1,
                              hold1 === 1'b1, hold0 === 1'b1};
 

@@ -36,6 +36,8 @@ Every figure below comes from `signoff run signoff/wairx.toml` on the netlists, 
 | Power-down current, ff_hot | at most 5 uA | | 1.80 uA (ff_hot), with the gate-level sequencer | powerdown | extracted | met |
 | Open eye at 10 Gb/s (stretch) | at least 0 mV | -360.0 mV | | chain | extracted | missed, gates nothing |
 | Sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | | seq | RTL | met |
+| Sequencer path from power-up, first wake: FAST held from BIAS_ON, HOLD = 12 | 11.75 to 12.25 cycles | 12 cycles | | seq_wake | RTL in d_cosim, kit clock gate | met |
+| Sequencer path from power-up, first wake: READY's rise after FAST's fall | within +-0.1 ns | 0 ns | | seq_wake | RTL in d_cosim, kit clock gate | met |
 | Output SNR, -18 dBm, noise from .noise | at least 17 dB | 25.0 dB | 22.8 dB (ss_hot) | model | model | met |
 | Model swing against the transistors | within +-1 dB | -0.60 dB | -0.77 dB (ff_hot) | model | model and extracted | met |
 | Sequencer setup slack, slow and fast, 5% derate | at least 0 ns | | 0.311 ns | flow | routed netlist | met |
@@ -52,7 +54,7 @@ Each drawn cell passes the kit's DRC with no error and matches its schematic in 
 | `signoff/wairx_gain3.toml` | gain3's gain-bandwidth in the core | at least 9.37 GHz | 9.40 GHz (ss_hot) | met |
 | `signoff/wairx_gain4.toml` | gain4's gain-bandwidth in the core | at least 10.15 GHz | 10.00 GHz (ss_hot) | pending |
 
-The pending rows, with their reasons, are in `signoff/pending`, which CI prints. The chain receives the pattern without error after EN + 100 ns at every corner. The swing is met at tt and the cold corners and short at the hot ones, where every stage's tail current, fixed by IBIAS, gives A of 10.0 and 11.8 against 16.8 to 22.5 elsewhere. The wake is measured from the power-down state: the chain deck prints the loop's filter, VBN and VBP at the end of its 12 ns sleep (at most 0.09 mV across the filter, 3.8 mV of its common mode, 1.8 mV on VBN and VBP within 0.2 mV of VDD at every corner), and the post script refuses the figures unless they sit within 0.5 mV, 10 mV, 10 mV and 10 mV of that state. From it the wake is met at four corners, at most 4.6 ns slower than from the warm start that the bench measured before, and misses by 0.17 ns at ss_hot, where the detector's intersymbol interference leaves the 32-bit windows 8 to 10% off centre to the end of the run in a chain that does not limit. The start-up bench wakes the part once from a dead supply and again after a 40 ns sleep, and judges VBN, VBP and a tail finger's current against an always-on copy of the bias block. Drawing the stages first cost a fifth of the bandwidth; the stages now carry about 1.3 times the current into lower loads, which holds the bandwidth row at every corner and costs 4 mW. gain4's own row misses by 1.5% at ss_hot, the cost of its output wiring against the buffer's load. Each missed row has three recorded attempts in `doc/failures.md`, the wake's from the warm start. The 10 Gb/s stretch eye is closed. The block design figures, the comparison of each drawn cell with its schematic, the mismatch runs and the crossings are in `doc/design_benches.md`, and the review findings in `doc/design_review.rst`.
+The pending rows, with their reasons, are in `signoff/pending`, which CI prints. The chain receives the pattern without error after EN + 100 ns at every corner. The swing is met at tt and the cold corners and short at the hot ones, where every stage's tail current, fixed by IBIAS, gives A of 10.0 and 11.8 against 16.8 to 22.5 elsewhere. It is also missed at fast MOS, 1.08 V and 85 C, a crossing outside the five corners where it is lower than at ss_hot, so 213.6 mV is not the row's worst figure. No chain run at that crossing is recorded, so no figure is given. The wake is measured from the power-down state: the chain deck prints the loop's filter, VBN and VBP at the end of its 12 ns sleep (at most 0.09 mV across the filter, 3.8 mV of its common mode, 1.8 mV on VBN and VBP within 0.2 mV of VDD at every corner), and the post script refuses the figures unless they sit within 0.5 mV, 10 mV, 10 mV and 10 mV of that state. From it the wake is met at four corners, at most 4.6 ns slower than from the warm start that the bench measured before, and missed at ss_hot, where the detector's intersymbol interference leaves the 32-bit windows 8 to 10% off centre to the end of the run in a chain that does not limit. The wake figures are for the bench's phase of the data, with the hold ending on the PRBS7's run of seven ones. At the hot corners a hold that ends elsewhere in the pattern wakes later by whole PRBS periods. The start-up bench wakes the part once from a dead supply and again after a 40 ns sleep, and judges VBN, VBP and a tail finger's current against an always-on copy of the bias block. Drawing the stages first cost a fifth of the bandwidth; the stages now carry about 1.3 times the current into lower loads, which holds the bandwidth row at every corner and costs 4 mW. gain4's own row misses by 1.5% at ss_hot, the cost of its output wiring against the buffer's load. Each missed row has three recorded attempts in `doc/failures.md`, the wake's from the warm start. The 10 Gb/s stretch eye is closed. The block design figures, the comparison of each drawn cell with its schematic, the mismatch runs and the crossings are in `doc/design_benches.md`, and the review findings in `doc/design_review.rst`.
 
 The extracted detector's step is bracketed (`make bracket`, `doc/design_benches.md`, Detector bracket). The plain extraction takes the RF model's overlap and fringe capacitance from behind its gate resistance (pre_layout=0) and puts the gate nets' wiring in front of it, so the input's real part falls to about 0.6 of the schematic's and the step rises by 38 to 41%. With the 28 RF units at pre_layout=1 the step is within 1% of the schematic's at every corner, and that is the likelier end, because the capacitance along the gate fingers sits behind their resistance and Magic's extraction holds little of it. At that end the chain swings 339.2 mV at tt and 157.5 mV at ss_hot, and wakes in 107.0 ns at tt (`make bracket-chain`, design runs outside CI on the netlists of commit adbb0f9), against 445.8 and 213.6 mV on the plain extraction. The swing met at tt therefore rests on the optimistic end of the bracket.
 
@@ -110,7 +112,7 @@ CI runs `.ci/run`: it installs Tcl, make and patch, builds the sequencer, the mo
 
 | Folder | Contents |
 |---|---|
-| `ip/` | one subcircuit a file: `wairx_det`, `wairx_gain1` to `wairx_gain4`, `wairx_buf`, `wairx_dcoc`, `wairx_bias`; `wairx_amp` and `wairx_core` wire them, `wairx` adds the sequencer through d_cosim |
+| `ip/` | one subcircuit a file: `wairx_det`, `wairx_gain1` to `wairx_gain4`, `wairx_buf`, `wairx_dcoc`, `wairx_bias`; `wairx_amp` and `wairx_core` wire them, `wairx` adds the sequencer through d_cosim (`wairx_seq_cosim`, with its bridges) |
 | `layout/` | Magic scripts of the detector and the four stages, the GDS fix-up and the plot script |
 | `rtl/` | the sequencer and its d_cosim shell |
 | `flow/` | the sequencer's configuration of the stock OpenROAD flow, its constraints, the script that reads its figures, and the generator of its gate-level SPICE for the power-down bench |

@@ -16,13 +16,13 @@ wairx is the envelope detector and limiting amplifier of a 50 GHz on-off-keying 
 | HOLD[4:0] | input | fast-pole hold in clock cycles (0 acts as 1); the benches use 12 |
 | READY | output | high once the slow pole is in force; low whenever EN is low |
 
-After EN rises, the sequencer's two-stage synchroniser raises BIAS_ON and FAST on the second clock edge. FAST falls HOLD cycles later and READY rises with it. EN low clears the synchroniser at once and the rest of the sequencer on the next edges, and BIAS_ON, FAST and READY are gated by EN, so power-down does not wait for the clock. Balanced OOK data must be present from BIAS_ON until READY, because the fast loop centres on the mean of the detected signal during the hold. READY does not indicate a carrier, and a burst that starts after READY meets an offset of half the swing, which only the slow pole removes.
+EN must be low while VDD comes up, and a wake starts when EN rises. The sequencer has no power-on reset, so with EN high at power-up it can skip the fast hold, and the wake row is then missed. After EN rises, the sequencer's two-stage synchroniser raises BIAS_ON and FAST on the second clock edge. FAST falls HOLD cycles later and READY rises with it. EN low clears the synchroniser at once and the rest of the sequencer on the next edges, and BIAS_ON, FAST and READY are gated by EN, so power-down does not wait for the clock. Balanced OOK data must be present from BIAS_ON until READY, because the fast loop centres on the mean of the detected signal during the hold. READY does not indicate a carrier, and a burst that starts after READY meets an offset of half the swing, which only the slow pole removes.
 
-In power-down the offset loop's filter is cleared and held at VSS, and VBN and VBP are driven off, within 12 ns of EN falling at every corner. Every wake, after a sleep of any length, therefore starts from that state, and the fast loop centres from zero. The chain bench shows the state at the end of its sleep and refuses its figures when the state is not reached.
+In power-down the offset loop's filter is cleared and held at VSS, and VBN and VBP are driven off, within 12 ns of EN falling at every corner. Every wake, after a sleep of 12 ns or more, therefore starts from that state, and the fast loop centres from zero. The chain bench shows the state at the end of its sleep and refuses its figures when the state is not reached.
 
 ## Results
 
-The extracted and model figures come from the CI run of commit f04505d (`.ci/run` on a fresh clone with an empty HOME: `signoff run` of every configuration, exit 0, 4955 s of wall time and 411.8 CPU-minutes in all on eight cores of a 2.0 GHz Xeon host). "extracted" is the core with the detector and the four stages simulated from their extracted layout (capacitance only) and the buffer, the loop and the bias from their schematics; signoff's own table calls these rows schematic, because the netlist holds schematic blocks. "schematic" is every block from its schematic, from `signoff sim signoff/wairx.toml BENCH --corner CORNER --schematic` on the netlists of commit 09205fc, before the loop's power-down state was built; those runs put every bench at all five corners, and only the corners of the row are shown. They were not rerun, and the wake and start-up rows have no schematic figures, because their benches changed with the power-down state. "model" is the Verilog-A model with its parameters fitted at that corner on the extracted core. The flow's rows are read from the routed sequencer, and the sequencer's bench from its RTL. A blank is a corner that the row does not hold.
+The extracted and model figures come from the CI run of commit f04505d (`.ci/run` on a fresh clone with an empty HOME: `signoff run` of every configuration, exit 0, 4955 s of wall time and 411.8 CPU-minutes in all on eight cores of a 2.0 GHz Xeon host). "extracted" is the core with the detector and the four stages simulated from their extracted layout (capacitance only) and the buffer, the loop and the bias from their schematics; signoff's own table calls these rows schematic, because the netlist holds schematic blocks. "schematic" is every block from its schematic, from `signoff sim signoff/wairx.toml BENCH --corner CORNER --schematic` on the netlists of commit 09205fc, before the loop's power-down state was built; those runs put every bench at all five corners, and only the corners of the row are shown. They were not rerun, and the wake and start-up rows have no schematic figures, because their benches changed with the power-down state. "model" is the Verilog-A model with its parameters fitted at that corner on the extracted core. The flow's rows are read from the routed sequencer, and the sequencer's bench from its RTL. The first-wake rows run the top level's sequencer path (the kit's NAND2 clock gate, the bridges and the RTL in d_cosim) with the supply up and EN low from time zero. A blank is a corner that the row does not hold.
 
 | Row | Limit | View | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -30,7 +30,7 @@ The extracted and model figures come from the CI run of commit f04505d (`.ci/run
 | Bandwidth (-3 dB), detector output to buffer output, extracted | at least 3.0 GHz | extracted | 3.62 | 3.56 | 3.26 | 3.66 | 3.34 | met |
 | Output swing, single-ended, 5 Gb/s PRBS7 at -18 dBm | at least 400 mV | schematic | 391.5 | 423.5 | 188.1 | 526.1 | 235.2 |  |
 | Output swing, single-ended, 5 Gb/s PRBS7 at -18 dBm | at least 400 mV | extracted | 445.8 | 445.7 | 213.6 | 582.4 | 286.3 | pending |
-| Enable to an open eye with offset within 10% of swing, from the power-down state | at most 100 ns | extracted | 24.55 | 29.98 | 100.17 | 17.74 | 45.74 | pending |
+| Enable to an open eye with offset within 10% of swing, from the power-down state, hold ending on the PRBS7's run of seven ones | at most 100 ns | extracted | 24.55 | 29.98 | 100.17 | 17.74 | 45.74 | pending |
 | Output offset, 3 sigma under mismatch, loop closed, no trim (60 samples, 3 sigma) | at least -20 and at most 20 mV | schematic | -16.74 |  |  |  |  |  |
 | Output offset, 3 sigma under mismatch, loop closed, no trim (60 samples, 3 sigma) | at least -20 and at most 20 mV | extracted | 14.79 |  |  |  |  | met |
 | Active power including output current | at most 48 mW | schematic | 42.93 |  |  |  |  |  |
@@ -54,6 +54,8 @@ The extracted and model figures come from the CI run of commit f04505d (`.ci/run
 | Model output swing against the transistors | at least -1 and at most 1 dB | model | -0.595 | -0.270 | -0.415 | -0.721 | -0.769 | met |
 | Sequencer self-checking bench | at most 0 | RTL | 0 |  |  |  |  | met |
 | Sequencer reset test in Icarus, unknown outputs | at most 0 | RTL | 0 |  |  |  |  | met |
+| FAST held from BIAS_ON on the first wake after power-up, HOLD = 12 (cycles) | at least 11.75 and at most 12.25 | RTL in d_cosim | 12 |  |  |  |  | met |
+| READY's rise after FAST's fall on that wake | at least -0.1 and at most 0.1 ns | RTL in d_cosim | 0 |  |  |  |  | met |
 | Sequencer setup slack, worst of slow and fast | at least 0 ns | routed netlist | 0.311 |  |  |  |  | met |
 | Sequencer hold slack, worst of slow and fast | at least 0 ns | routed netlist | 0.0543 |  |  |  |  | met |
 | Sequencer routing and DRC violations | at most 0 | routed netlist | 0 |  |  |  |  | met |
@@ -188,8 +190,8 @@ The fast phase margin falls below 60 degrees where 1.32 V meets -40 C, because t
 
 `signoff/pending` lists what is not met, with its best figure and reason, and CI prints it:
 
-- **Swing** (213.6 and 286.3 mV at ss_hot and ff_hot against 400 mV, met at tt, ss_cold and ff_cold on the plain extraction; 339.2 mV at tt with the detector's RF units at pre_layout=1). At the hot corners the chain does not limit: the four stages give A of 10.0 and 11.8 there against 16.8 to 22.5 elsewhere, because every tail current is fixed by IBIAS and gm falls with temperature. A stage bias that held gm R over temperature is the lever left. Three recorded attempts.
-- **Wake** (100.17 ns at ss_hot against 100 ns, from the power-down state). The 32-bit windows stand 8 to 10% off centre to the end of the run, from the intersymbol interference of the detector's step, which a chain that does not limit carries to the pins. Three recorded attempts from the earlier warm start; it waits for the gain to be held over corners.
+- **Swing** (213.6 and 286.3 mV at ss_hot and ff_hot against 400 mV, met at tt, ss_cold and ff_cold on the plain extraction; 339.2 mV at tt with the detector's RF units at pre_layout=1). The row is also missed at fast MOS, 1.08 V and 85 C, where the swing is lower than at ss_hot, so 213.6 mV is not its worst figure. No chain run at that crossing is recorded, so no figure is given. At the hot corners the chain does not limit: the four stages give A of 10.0 and 11.8 there against 16.8 to 22.5 elsewhere, because every tail current is fixed by IBIAS and gm falls with temperature. A stage bias that held gm R over temperature is the lever left. Three recorded attempts.
+- **Wake** (100.17 ns at ss_hot against 100 ns, from the power-down state). The row is missed at ss_hot. Its figures hold for the bench's phase of the data, with the hold ending on the run of seven ones, and at the hot corners another phase wakes later by whole PRBS periods, so the ff_hot figure is no margin. The 32-bit windows stand 8 to 10% off centre to the end of the run, from the intersymbol interference of the detector's step, which a chain that does not limit carries to the pins. Three recorded attempts from the earlier warm start; it waits for the gain to be held over corners.
 - **gain4's own row** (10.00 GHz at ss_hot against 10.15, 93.7% of its schematic figure where the row guards 95%). The finger-by-finger simulation and the output wiring cost it against a node that the buffer's input dominates; the chain's bandwidth row is met. Three recorded attempts.
 - **Crossings**: the fast phase margin at ss_cold_hv and ff_wcs, and the bandwidth row at ss_bcs (above), not mended.
 

@@ -31,6 +31,12 @@ Figures in this section come from `signoff sim` of the bench named on the extrac
 - **CI gated its cost in CPU-minutes**, and on another host of the same kind it used 348.5 CPU-minutes against its 200-minute gate with no change of design. Fix: every transient run prints ngspice's counts (`rusage all`), and `.ci/run` sums each run's transient iterations times its circuit equations (`meas/cost.tcl`) against a fixed ceiling, failing on a run whose counts cannot be read. It still prints the CPU and wall time.
 - **The extracted detector's step stood at the optimistic end.** The plain extraction gives a step 38 to 41% above the schematic's, and with the RF units at pre_layout=1 it returns to within 1% of it (`make bracket`, `doc/design_benches.md`). At that end the chain's swing is 339.2 mV at tt and 157.5 mV at ss_hot, against 445.8 and 213.6 mV on the plain extraction, and the wake at tt reads 107.0 ns (`make bracket-chain`, design runs outside CI on the netlists of commit adbb0f9). The swing row is therefore missed at tt too at the likelier end. This is the gain redesign's case, which sizes the product on the schematic's step.
 
+## Sequencer view at power-up
+
+Figures in this section come from `signoff sim signoff/wairx.toml seq_wake --corner tt` in the work tree (`bench/seq_wake.sp`: the kit's NAND2 clock gate, the bridges and the co-simulated RTL of `ip/wairx.spice`, with the core's output buffers as load).
+
+- **FAST and READY stayed unknown on the first wake after power-up.** With the supply at VDD and EN low from time zero, SEQ_BIAS rose on the second clock edge after EN, but SEQ_FAST and SEQ_READY sat at the output bridge's unknown level (0.6 V) to the end of the 100 ns run, so both seq_wake rows went unmeasured. While EN is low the NAND2 holds the gated clock high, so the synchroniser could only be cleared by EN's falling edge, and the shell's continuous assignment set EN's level to 0 before the sequencer's processes had started. The synchroniser went from unknown to {x,1} and then to 11, and the counter, never clocked while `awake` was low, stayed unknown. The chip's flops clear on the level and do not have the fault. The chain measures its second wake, after a falling EN; `tests/cosim.test` clocks the sequencer without the gate; the Icarus testbench's gated clock starts unknown, and its first rise clears the synchroniser. Fix: the shell takes EN's level from always_comb, which runs once at time zero after the other processes have started, so the clear sees its edge. The first wake then holds FAST for 12 cycles with READY rising as FAST falls (0 ns apart), and HOLD codes 1, 2, 4, 8, 16 and 0 gave 1, 2, 4, 8, 16 and 1 cycles (`--at hold_code=...` on the same deck).
+
 ## The model
 
 Figures in this section come from `signoff sim signoff/wairx.toml model --corner CORNER` (`model/bench.tcl` on the extracted core), or from the bench's own decks rerun by hand in a scratch folder at tt where an entry says so.
