@@ -426,8 +426,9 @@ and name their run.
      - high
      - In power-down the filter is cleared and both plates held at VSS, and
        VBN and VBP are driven off by 8 um and 4 um devices. At the end of the
-       sleep the filter holds at most 0.09 mV, its common mode 3.8 mV, VBN
-       1.8 mV and VBP is within 0.2 mV of VDD at every corner. The wake from
+       sleep the filter holds at most 0.27 mV, its common mode 4.5 mV, VBN
+       1.8 mV and VBP is within 0.2 mV of VDD at every corner (CI run of
+       commit 16986ee). The wake from
        that state is met at tt, ss_cold, ff_cold and ff_hot and stays
        pending at ss_hot. The start-up bench judges VBN, VBP and one tail
        current against an always-on reference bias, from a dead supply and

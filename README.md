@@ -17,13 +17,13 @@ The detector and the four gain stages are drawn in Magic from the kit's device g
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wairx.toml` on the netlists, layout scripts, model and benches committed with this table, in the CI run of commit f04505d (`.ci/run` on a fresh clone), and the drawn cells' rows from `signoff run signoff/CELL.toml` in the same run. The detector and the four gain stages are simulated from their extracted layout ("extracted" below, capacitance only); the buffer, the offset loop and the bias are schematic. signoff's own table calls these rows "schematic", because the netlist holds schematic blocks. The model's rows come from the Verilog-A model with its parameters fitted at the same corner, and the flow's rows from the routed gate-level sequencer. The worst corner is named where a row is measured at every corner; `doc/datasheet.md` gives every corner, the schematic view too.
+Every figure below comes from `signoff run signoff/wairx.toml` on the netlists, layout scripts, model and benches committed with this table, in the CI run of commit 16986ee (`.ci/run` on a fresh clone), and the drawn cells' rows from `signoff run signoff/CELL.toml` in the same run. The detector and the four gain stages are simulated from their extracted layout ("extracted" below, capacitance only); the buffer, the offset loop and the bias are schematic. signoff's own table calls these rows "schematic", because the netlist holds schematic blocks. The model's rows come from the Verilog-A model with its parameters fitted at the same corner, and the flow's rows from the routed gate-level sequencer. The worst corner is named where a row is measured at every corner; `doc/datasheet.md` gives every corner, the schematic view too.
 
 | Row | Limit | tt | Worst (corner) | Bench | View | Status |
 |---|---|---|---|---|---|---|
 | Bit errors after wake, tt (function_tt) | 0 | 0 | 0 (every corner) | chain | extracted | met |
 | Bit errors after wake (function) | 0 | 0 | 0 (every corner) | chain | extracted | met |
-| Swing per pin, 5 Gb/s, -18 dBm | at least 400 mV | 445.8 mV | 213.6 mV (ss_hot); 286.3 at ff_hot, met at tt, ss_cold (445.7) and ff_cold (582.4) | chain | extracted | pending |
+| Swing per pin, 5 Gb/s, -18 dBm | at least 400 mV | 445.7 mV | 213.6 mV (ss_hot); 286.5 at ff_hot, met at tt, ss_cold (445.9) and ff_cold (582.3) | chain | extracted | pending |
 | Enable to open eye, from the power-down state | at most 100 ns | 24.6 ns | 100.17 ns (ss_hot); 17.7 to 45.7 elsewhere | chain | extracted | pending |
 | Active power | at most 48 mW | 43.0 mW | | chain | extracted | met |
 | Delivered input power (check of the bench) | -18 +- 0.25 dBm | -18.10 dBm | -18.12 dBm (ss_hot) | chain | extracted | held |
@@ -34,7 +34,7 @@ Every figure below comes from `signoff run signoff/wairx.toml` on the netlists, 
 | Offset loop slow pole | at most 450 kHz | 21.3 kHz | 26.5 kHz (ff_cold) | loop | extracted | met |
 | Bias start-up after a supply ramp and after a sleep, lines and a tail current within 5% of their operating point | at most 100 ns | 22.8 ns | 25.8 ns (ss_hot) | startup | extracted | met |
 | Power-down current, ff_hot | at most 5 uA | | 1.80 uA (ff_hot), with the gate-level sequencer | powerdown | extracted | met |
-| Open eye at 10 Gb/s (stretch) | at least 0 mV | -360.0 mV | | chain | extracted | missed, gates nothing |
+| Open eye at 10 Gb/s (stretch) | at least 0 mV | -359.8 mV | | chain | extracted | missed, gates nothing |
 | Sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | | seq | RTL | met |
 | Sequencer path from power-up, first wake: FAST held from BIAS_ON, HOLD = 12 | 11.75 to 12.25 cycles | 12 cycles | | seq_wake | RTL in d_cosim, kit clock gate | met |
 | Sequencer path from power-up, first wake: READY's rise after FAST's fall | within +-0.1 ns | 0 ns | | seq_wake | RTL in d_cosim, kit clock gate | met |
@@ -54,7 +54,7 @@ Each drawn cell passes the kit's DRC with no error and matches its schematic in 
 | `signoff/wairx_gain3.toml` | gain3's gain-bandwidth in the core | at least 9.37 GHz | 9.40 GHz (ss_hot) | met |
 | `signoff/wairx_gain4.toml` | gain4's gain-bandwidth in the core | at least 10.15 GHz | 10.00 GHz (ss_hot) | pending |
 
-The pending rows, with their reasons, are in `signoff/pending`, which CI prints. The chain receives the pattern without error after EN + 100 ns at every corner. The swing is met at tt and the cold corners and short at the hot ones, where every stage's tail current, fixed by IBIAS, gives A of 10.0 and 11.8 against 16.8 to 22.5 elsewhere. It is also missed at fast MOS, 1.08 V and 85 C, a crossing outside the five corners where it is lower than at ss_hot, so 213.6 mV is not the row's worst figure. No chain run at that crossing is recorded, so no figure is given. The wake is measured from the power-down state: the chain deck prints the loop's filter, VBN and VBP at the end of its 12 ns sleep (at most 0.09 mV across the filter, 3.8 mV of its common mode, 1.8 mV on VBN and VBP within 0.2 mV of VDD at every corner), and the post script refuses the figures unless they sit within 0.5 mV, 10 mV, 10 mV and 10 mV of that state. From it the wake is met at four corners, at most 4.6 ns slower than from the warm start that the bench measured before, and missed at ss_hot, where the detector's intersymbol interference leaves the 32-bit windows 8 to 10% off centre to the end of the run in a chain that does not limit. The wake figures are for the bench's phase of the data, with the hold ending on the PRBS7's run of seven ones. At the hot corners a hold that ends elsewhere in the pattern wakes later by whole PRBS periods. The start-up bench wakes the part once from a dead supply and again after a 40 ns sleep, and judges VBN, VBP and a tail finger's current against an always-on copy of the bias block. Drawing the stages first cost a fifth of the bandwidth; the stages now carry about 1.3 times the current into lower loads, which holds the bandwidth row at every corner and costs 4 mW. gain4's own row misses by 1.5% at ss_hot, the cost of its output wiring against the buffer's load. Each missed row has three recorded attempts in `doc/failures.md`, the wake's from the warm start. The 10 Gb/s stretch eye is closed. The block design figures, the comparison of each drawn cell with its schematic, the mismatch runs and the crossings are in `doc/design_benches.md`, and the review findings in `doc/design_review.rst`.
+The pending rows, with their reasons, are in `signoff/pending`, which CI prints. The chain receives the pattern without error after EN + 100 ns at every corner. The swing is met at tt and the cold corners and short at the hot ones, where every stage's tail current, fixed by IBIAS, gives A of 10.0 and 11.8 against 16.8 to 22.5 elsewhere. It is also missed at fast MOS, 1.08 V and 85 C, a crossing outside the five corners where it is lower than at ss_hot, so 213.6 mV is not the row's worst figure. No chain run at that crossing is recorded, so no figure is given. The wake is measured from the power-down state: the chain deck prints the loop's filter, VBN and VBP at the end of its 12 ns sleep (at most 0.27 mV across the filter, 4.5 mV of its common mode, 1.8 mV on VBN and VBP within 0.2 mV of VDD at every corner), and the post script refuses the figures unless they sit within 0.5 mV, 10 mV, 10 mV and 10 mV of that state. From it the wake is met at four corners, at most 3.0 ns slower than from the warm start that the bench measured before, and missed at ss_hot, where the detector's intersymbol interference leaves the 32-bit windows 8 to 10% off centre to the end of the run in a chain that does not limit. The wake figures are for the bench's phase of the data, with the hold ending on the PRBS7's run of seven ones. At the hot corners a hold that ends elsewhere in the pattern wakes later by whole PRBS periods. The start-up bench wakes the part once from a dead supply and again after a 40 ns sleep, and judges VBN, VBP and a tail finger's current against an always-on copy of the bias block. Drawing the stages first cost a fifth of the bandwidth; the stages now carry about 1.3 times the current into lower loads, which holds the bandwidth row at every corner and costs 4 mW. gain4's own row misses by 1.5% at ss_hot, the cost of its output wiring against the buffer's load. Each missed row has three recorded attempts in `doc/failures.md`, the wake's from the warm start. The 10 Gb/s stretch eye is closed. The block design figures, the comparison of each drawn cell with its schematic, the mismatch runs and the crossings are in `doc/design_benches.md`, and the review findings in `doc/design_review.rst`.
 
 The extracted detector's step is bracketed (`make bracket`, `doc/design_benches.md`, Detector bracket). The plain extraction takes the RF model's overlap and fringe capacitance from behind its gate resistance (pre_layout=0) and puts the gate nets' wiring in front of it, so the input's real part falls to about 0.6 of the schematic's and the step rises by 38 to 41%. With the 28 RF units at pre_layout=1 the step is within 1% of the schematic's at every corner, and that is the likelier end, because the capacitance along the gate fingers sits behind their resistance and Magic's extraction holds little of it. At that end the chain swings 339.2 mV at tt and 157.5 mV at ss_hot, and wakes in 107.0 ns at tt (`make bracket-chain`, design runs outside CI on the netlists of commit adbb0f9), against 445.8 and 213.6 mV on the plain extraction. The swing met at tt therefore rests on the optimistic end of the bracket.
 
@@ -104,7 +104,7 @@ make flow     # the sequencer through OpenROAD into build/flow, and its gate-lev
 make model    # the Verilog-A model into build/model/wairx.osdi
 ```
 
-CI runs `.ci/run`: it installs Tcl, make and patch, builds the sequencer, the model, the layout and the sequencer's flow, runs `make test`, then `signoff run` on each configuration in `signoff/`, the five drawn cells' configurations beside the chain's. Every transient run prints ngspice's own counts (`rusage all`), and `meas/cost.tcl` sums each run's transient iterations times its circuit equations over every configuration, planted-fault reruns included. CI fails when a transient run's counts cannot be read or when the sum passes the ceiling written in `.ci/run`, 9171702287, which is the sum of the CI run of commit f04505d (8337911170) plus 10%. The ceiling is not raised, so work added later must be paid for by cutting work elsewhere. CI also prints each chain run's CPU time, the count table, the pending list, its own wall time and the CPU time of everything it ran; none of these gates anything, because hosts of one kind differ about twofold in speed. In the CI run behind the table (commit f04505d, a fresh clone with an empty HOME, eight cores of a 2.0 GHz Xeon host) `.ci/run` took 4955 s of wall time and 411.8 CPU-minutes in all, and a chain run cost 47.4 to 51.7 CPU-minutes (50.6 at tt, 57.3 at 10 Gb/s) with the six side by side. The six chain runs make 76% of the count sum, the five model benches 12%, the five start-up runs 9%, and the detector's step bench and the power-down run the rest. A 2-core host of this speed would need about 206 minutes for the same work, past CI's 120, so cutting the chain's work remains open. The cost is device evaluation at the carrier's time step, and the extracted stages are simulated finger by finger; `doc/failures.md` (the drawn core, and chain bench) gives what was cut.
+CI runs `.ci/run`: it installs Tcl, make and patch, builds the sequencer, the model, the layout and the sequencer's flow, runs `make test`, then `signoff run` on each configuration in `signoff/`, the five drawn cells' configurations beside the chain's. Every transient run prints ngspice's own counts (`rusage all`), and `meas/cost.tcl` sums each run's transient iterations times its circuit equations over every configuration, planted-fault reruns included. CI fails when a transient run's counts cannot be read or when the sum passes the ceiling written in `.ci/run`, 9171702287, which is the sum of the CI run of commit f04505d (8337911170) plus 10%. The ceiling is not raised, so work added later must be paid for by cutting work elsewhere. CI also prints each chain run's CPU time, the count table, the pending list, its own wall time and the CPU time of everything it ran; none of these gates anything, because hosts of one kind differ about twofold in speed. In the CI run behind the table (commit 16986ee, a fresh clone with an empty HOME, eight cores of an AMD EPYC host) `.ci/run` took 1456 s of wall time and 133.5 CPU-minutes in all, with a count sum of 8400066144, and a chain run cost 15.3 to 16.8 CPU-minutes (16.3 at tt, 17.7 at 10 Gb/s) with the six side by side. The six chain runs make 76% of the count sum, the five model benches 12%, the five start-up runs 9%, and the detector's step bench, the power-down run and the sequencer's first-wake run the rest. The CI run of commit f04505d did nearly the same work (a count sum of 8337911170) in 411.8 CPU-minutes on a 2.0 GHz Xeon host. On two cores of that slower host the work would need about 206 minutes, past CI's 120, so cutting the chain's work remains open. The cost is device evaluation at the carrier's time step, and the extracted stages are simulated finger by finger; `doc/failures.md` (the drawn core, and chain bench) gives what was cut.
 
 `make sim BENCH=offset CORNER=ss_cold` runs one bench at one corner, `make design` runs the block design benches at the five corners (figures in `doc/design_benches.md`), `make mismatch` runs the offset bench with 60 samples at ff_hot (the weakest loop gain) and ss_cold and with 300 samples at tt, `make extract` writes the drawn cells' extracted netlists into `build/extracted/`, `make plots` redraws the layout plots, `make crossings` runs each block's shortest bench at the crossed corners of `design/crossings.toml`, `make bracket` runs the detector's design bench at the five corners on its schematic, its plain extraction and its extraction with the 28 RF units at pre_layout=1, `make bracket-chain CORNER=tt` runs the chain with the detector at that low end, `make budget` prints the error budget from the inputs that the model bench wrote at tt in the last sign-off run, `make datasheet-plots` redraws the datasheet's plots from it, and `make signoff` runs the whole sign-off as CI does. `make design`, `make mismatch`, `make crossings`, `make bracket` and `make bracket-chain` are not part of CI.
 

@@ -22,15 +22,15 @@ In power-down the offset loop's filter is cleared and held at VSS, and VBN and V
 
 ## Results
 
-The extracted and model figures come from the CI run of commit f04505d (`.ci/run` on a fresh clone with an empty HOME: `signoff run` of every configuration, exit 0, 4955 s of wall time and 411.8 CPU-minutes in all on eight cores of a 2.0 GHz Xeon host). "extracted" is the core with the detector and the four stages simulated from their extracted layout (capacitance only) and the buffer, the loop and the bias from their schematics; signoff's own table calls these rows schematic, because the netlist holds schematic blocks. "schematic" is every block from its schematic, from `signoff sim signoff/wairx.toml BENCH --corner CORNER --schematic` on the netlists of commit 09205fc, before the loop's power-down state was built; those runs put every bench at all five corners, and only the corners of the row are shown. They were not rerun, and the wake and start-up rows have no schematic figures, because their benches changed with the power-down state. "model" is the Verilog-A model with its parameters fitted at that corner on the extracted core. The flow's rows are read from the routed sequencer, and the sequencer's bench from its RTL. The first-wake rows run the top level's sequencer path (the kit's NAND2 clock gate, the bridges and the RTL in d_cosim) with the supply up and EN low from time zero. A blank is a corner that the row does not hold.
+The extracted and model figures come from the CI run of commit 16986ee (`.ci/run` on a fresh clone with an empty HOME: `signoff run` of every configuration, exit 0, 1456 s of wall time and 133.5 CPU-minutes in all on eight cores of an AMD EPYC host). "extracted" is the core with the detector and the four stages simulated from their extracted layout (capacitance only) and the buffer, the loop and the bias from their schematics; signoff's own table calls these rows schematic, because the netlist holds schematic blocks. "schematic" is every block from its schematic, from `signoff sim signoff/wairx.toml BENCH --corner CORNER --schematic` on the netlists of commit 09205fc, before the loop's power-down state was built; those runs put every bench at all five corners, and only the corners of the row are shown. They were not rerun, and the wake and start-up rows have no schematic figures, because their benches changed with the power-down state. "model" is the Verilog-A model with its parameters fitted at that corner on the extracted core. The flow's rows are read from the routed sequencer, and the sequencer's bench from its RTL. The first-wake rows run the top level's sequencer path (the kit's NAND2 clock gate, the bridges and the RTL in d_cosim) with the supply up and EN low from time zero. A blank is a corner that the row does not hold.
 
 | Row | Limit | View | tt | ss_cold | ss_hot | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|---|
 | Bandwidth (-3 dB), detector output to buffer output, extracted | at least 3.0 GHz | schematic | 4.3 | 4.08 | 3.9 | 4.35 | 4.04 |  |
 | Bandwidth (-3 dB), detector output to buffer output, extracted | at least 3.0 GHz | extracted | 3.62 | 3.56 | 3.26 | 3.66 | 3.34 | met |
 | Output swing, single-ended, 5 Gb/s PRBS7 at -18 dBm | at least 400 mV | schematic | 391.5 | 423.5 | 188.1 | 526.1 | 235.2 |  |
-| Output swing, single-ended, 5 Gb/s PRBS7 at -18 dBm | at least 400 mV | extracted | 445.8 | 445.7 | 213.6 | 582.4 | 286.3 | pending |
-| Enable to an open eye with offset within 10% of swing, from the power-down state, hold ending on the PRBS7's run of seven ones | at most 100 ns | extracted | 24.55 | 29.98 | 100.17 | 17.74 | 45.74 | pending |
+| Output swing, single-ended, 5 Gb/s PRBS7 at -18 dBm | at least 400 mV | extracted | 445.7 | 445.9 | 213.6 | 582.3 | 286.5 | pending |
+| Enable to an open eye with offset within 10% of swing, from the power-down state, hold ending on the PRBS7's run of seven ones | at most 100 ns | extracted | 24.55 | 28.38 | 100.17 | 17.74 | 45.74 | pending |
 | Output offset, 3 sigma under mismatch, loop closed, no trim (60 samples, 3 sigma) | at least -20 and at most 20 mV | schematic | -16.74 |  |  |  |  |  |
 | Output offset, 3 sigma under mismatch, loop closed, no trim (60 samples, 3 sigma) | at least -20 and at most 20 mV | extracted | 14.79 |  |  |  |  | met |
 | Active power including output current | at most 48 mW | schematic | 42.93 |  |  |  |  |  |
@@ -39,7 +39,7 @@ The extracted and model figures come from the CI run of commit f04505d (`.ci/run
 | Power-down current | at most 5 uA | extracted |  |  |  |  | 1.80 | met |
 | Output SNR at 5 Gb/s PRBS7 and -18 dBm, model, noise estimated from .noise | at least 17 dB | model | 25.03 | 26.93 | 22.75 | 26.69 | 23.07 | met |
 | Open eye at 10 Gb/s, tt | at least 0 mV | schematic | -130.0 |  |  |  |  |  |
-| Open eye at 10 Gb/s, tt | at least 0 mV | extracted | -360.0 |  |  |  |  | stretch, missed |
+| Open eye at 10 Gb/s, tt | at least 0 mV | extracted | -359.8 |  |  |  |  | stretch, missed |
 | Bit errors after wake, whole chain, typical | at most 0 | schematic | 0 |  |  |  |  |  |
 | Bit errors after wake, whole chain, typical | at most 0 | extracted | 0 |  |  |  |  | met |
 | Bit errors after wake, whole chain | at most 0 | schematic | 0 | 0 | 0 | 0 | 0 |  |
@@ -172,7 +172,7 @@ Mismatch, output offset as 3 sigma about the mean (`make mismatch`, `bench/offse
 
 | Run | 3 sigma (mV) |
 |---|---|
-| tt, 60 samples, the locked row, extracted core (the run named above) | 14.70 |
+| tt, 60 samples, the locked row, extracted core (the run named above) | 14.79 |
 | tt, 300 samples, schematic of the final stages (`signoff sim signoff/wairx.toml offset --corner tt --samples 300 --schematic`) | 13.4 to 13.8 |
 | ff_hot, 60 samples, weakest loop gain (`make mismatch`, schematic of the stages before the resize, commit 7b44728) | 14.45 |
 | ss_cold, 60 samples (`make mismatch`, schematic of the stages before the resize, commit 7b44728) | 16.07 |
@@ -190,9 +190,9 @@ The fast phase margin falls below 60 degrees where 1.32 V meets -40 C, because t
 
 `signoff/pending` lists what is not met, with its best figure and reason, and CI prints it:
 
-- **Swing** (213.6 and 286.3 mV at ss_hot and ff_hot against 400 mV, met at tt, ss_cold and ff_cold on the plain extraction; 339.2 mV at tt with the detector's RF units at pre_layout=1). The row is also missed at fast MOS, 1.08 V and 85 C, where the swing is lower than at ss_hot, so 213.6 mV is not its worst figure. No chain run at that crossing is recorded, so no figure is given. At the hot corners the chain does not limit: the four stages give A of 10.0 and 11.8 there against 16.8 to 22.5 elsewhere, because every tail current is fixed by IBIAS and gm falls with temperature. A stage bias that held gm R over temperature is the lever left. Three recorded attempts.
+- **Swing** (213.6 and 286.5 mV at ss_hot and ff_hot against 400 mV, met at tt, ss_cold and ff_cold on the plain extraction; 339.2 mV at tt with the detector's RF units at pre_layout=1). The row is also missed at fast MOS, 1.08 V and 85 C, where the swing is lower than at ss_hot, so 213.6 mV is not its worst figure. No chain run at that crossing is recorded, so no figure is given. At the hot corners the chain does not limit: the four stages give A of 10.0 and 11.8 there against 16.8 to 22.5 elsewhere, because every tail current is fixed by IBIAS and gm falls with temperature. A stage bias that held gm R over temperature is the lever left. Three recorded attempts.
 - **Wake** (100.17 ns at ss_hot against 100 ns, from the power-down state). The row is missed at ss_hot. Its figures hold for the bench's phase of the data, with the hold ending on the run of seven ones, and at the hot corners another phase wakes later by whole PRBS periods, so the ff_hot figure is no margin. The 32-bit windows stand 8 to 10% off centre to the end of the run, from the intersymbol interference of the detector's step, which a chain that does not limit carries to the pins. Three recorded attempts from the earlier warm start; it waits for the gain to be held over corners.
 - **gain4's own row** (10.00 GHz at ss_hot against 10.15, 93.7% of its schematic figure where the row guards 95%). The finger-by-finger simulation and the output wiring cost it against a node that the buffer's input dominates; the chain's bandwidth row is met. Three recorded attempts.
 - **Crossings**: the fast phase margin at ss_cold_hv and ff_wcs, and the bandwidth row at ss_bcs (above), not mended.
 
-The 10 Gb/s eye is a stretch row; it is closed (-360 mV at tt) and gates nothing.
+The 10 Gb/s eye is a stretch row; it is closed (-359.8 mV at tt) and gates nothing.

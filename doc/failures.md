@@ -35,7 +35,7 @@ Figures in this section come from `signoff sim` of the bench named on the extrac
 
 Figures in this section come from `signoff sim signoff/wairx.toml seq_wake --corner tt` in the work tree (`bench/seq_wake.sp`: the kit's NAND2 clock gate, the bridges and the co-simulated RTL of `ip/wairx.spice`, with the core's output buffers as load).
 
-- **FAST and READY stayed unknown on the first wake after power-up.** With the supply at VDD and EN low from time zero, SEQ_BIAS rose on the second clock edge after EN, but SEQ_FAST and SEQ_READY sat at the output bridge's unknown level (0.6 V) to the end of the 100 ns run, so both seq_wake rows went unmeasured. While EN is low the NAND2 holds the gated clock high, so the synchroniser could only be cleared by EN's falling edge, and the shell's continuous assignment set EN's level to 0 before the sequencer's processes had started. The synchroniser went from unknown to {x,1} and then to 11, and the counter, never clocked while `awake` was low, stayed unknown. The chip's flops clear on the level and do not have the fault. The chain measures its second wake, after a falling EN; `tests/cosim.test` clocks the sequencer without the gate; the Icarus testbench's gated clock starts unknown, and its first rise clears the synchroniser. Fix: the shell takes EN's level from always_comb, which runs once at time zero after the other processes have started, so the clear sees its edge. The first wake then holds FAST for 12 cycles with READY rising as FAST falls (0 ns apart), and HOLD codes 1, 2, 4, 8, 16 and 0 gave 1, 2, 4, 8, 16 and 1 cycles (`--at hold_code=...` on the same deck).
+- **FAST and READY stayed unknown on the first wake after power-up.** With the supply at VDD and EN low from time zero, SEQ_BIAS rose on the second clock edge after EN, but SEQ_FAST and SEQ_READY sat at the output bridge's unknown level (0.6 V) to the end of the 100 ns run, so both seq_wake rows went unmeasured. While EN is low the NAND2 holds the gated clock high, so the synchroniser could only be cleared by EN's falling edge, and the shell's continuous assignment set EN's level to 0 before the sequencer's processes had started. The synchroniser went from unknown to {x,1} and then to 11, and the counter, never clocked while `awake` was low, stayed unknown. The chip's flops clear on the level and do not have the fault. The chain measures its second wake, after a falling EN; `tests/cosim.test` clocks the sequencer without the gate; the Icarus testbench's gated clock starts unknown, and its first rise clears the synchroniser. Fix: the shell takes EN's level from always_comb, which runs once at time zero after the other processes have started, so the clear sees its edge. The first wake then holds FAST for 12 cycles with READY rising as FAST falls (0 ns apart), and HOLD codes 1, 2, 4, 8, 16 and 0 gave 1, 2, 4, 8, 16 and 1 cycles (`--at hold_code=...` on the same deck). The chain's calibration wake, which had run with FAST at 0.6 V, now runs in the fast mode, so the filter carries more charge into the sleep: in the CI run of commit 16986ee the sleep leaves 0.24 and 0.27 mV across it at ss_cold and ss_hot (at most 0.09 mV before, 0.5 mV allowed), the wake at ss_cold reads 28.4 against 30.0 ns, and the swing and the other wake figures moved by at most 0.3 mV and 0.01 ns.
 
 ## The model
 
