@@ -191,7 +191,7 @@ The fast phase margin falls below 60 degrees where 1.32 V meets -40 C, because t
 `signoff/pending` lists what is not met, with its best figure and reason, and CI prints it:
 
 - **Swing** (213.6 and 286.5 mV at ss_hot and ff_hot against 400 mV, met at tt, ss_cold and ff_cold on the plain extraction; 339.2 mV at tt with the detector's RF units at pre_layout=1). The row is also missed at fast MOS, 1.08 V and 85 C, where the swing is lower than at ss_hot, so 213.6 mV is not its worst figure. No chain run at that crossing is recorded, so no figure is given. At the hot corners the chain does not limit: the four stages give A of 10.0 and 11.8 there against 16.8 to 22.5 elsewhere, because every tail current is fixed by IBIAS and gm falls with temperature. A stage bias that held gm R over temperature is the lever left. Three recorded attempts.
-- **Wake** (100.17 ns at ss_hot against 100 ns, from the power-down state). The row is missed at ss_hot. Its figures hold for the bench's phase of the data, with the hold ending on the run of seven ones, and at the hot corners another phase wakes later by whole PRBS periods, so the ff_hot figure is no margin. The 32-bit windows stand 8 to 10% off centre to the end of the run, from the intersymbol interference of the detector's step, which a chain that does not limit carries to the pins. Three recorded attempts from the earlier warm start; it waits for the gain to be held over corners.
+- **Wake** (100.17 ns at ss_hot against 100 ns, from the power-down state). Its figures hold for the bench's phase of the data, with the hold ending on the run of seven ones, and at the hot corners another phase wakes later by whole PRBS periods, so the ff_hot figure is no margin. The 32-bit windows stand 8 to 10% off centre to the end of the run, from the intersymbol interference of the detector's step, which a chain that does not limit carries to the pins. Three recorded attempts from the earlier warm start; it waits for the gain to be held over corners.
 - **gain4's own row** (10.00 GHz at ss_hot against 10.15, 93.7% of its schematic figure where the row guards 95%). The finger-by-finger simulation and the output wiring cost it against a node that the buffer's input dominates; the chain's bandwidth row is met. Three recorded attempts.
 - **Crossings**: the fast phase margin at ss_cold_hv and ff_wcs, and the bandwidth row at ss_bcs (above), not mended.
 
